@@ -1,0 +1,181 @@
+# ==============================================================================
+# divider.py   Decks and runs of the whole divider
+# ==============================================================================
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from klokvier import lock_report, read_waveforms, free_running_frequency
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "klokvier.spice"
+TARGET_HZ = 800e6
+INPUT_HZ = 3.2e9
+SOURCE_PEAK = 0.15                 # each leg, antiphase, behind 50 ohm
+SEARCH_NS = 32
+SETTLE_NS = 18                     # tail and injector-drain levels settle after the start kick
+LOCK_NS = 120
+STEP_PS = 2
+JOBS = int(os.environ.get("KLOKVIER_JOBS", "3"))
+
+# ngspice prints these and goes on, so they are looked for in every log
+FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                      r"singular matrix|could not find a valid modelname|unable to open")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    """Where and at which conditions the decks run."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    corner: str = "tt"
+    runs: list = field(default_factory=list)
+
+    @classmethod
+    def from_signoff(cls):
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} is outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes=""):
+    """One transient of the whole divider with its bench around it."""
+    vdd = setup.vdd
+    drivers = "\n".join(
+        f"vt{bit} t{bit}_in 0 {level * vdd}\n"
+        f"xd{bit} t{bit}_in 0 0 vddl vddl trim{bit} sky130_fd_sc_hd__buf_1"
+        for bit, level in enumerate(bits(code)))
+    return f"""* klokvier {name} at {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{TOP}"
+
+* supplies: the IP, and the drivers and load apart from it
+vdd   vdd   0 {vdd}
+vddl  vddl  0 {vdd}
+
+* trim and test pins, driven by kit buffers
+{drivers}
+vtest test_in 0 {test * vdd}
+xdtest test_in 0 0 vddl vddl test sky130_fd_sc_hd__buf_1
+
+* differential input, 50 ohm each leg, antiphase
+vsp  sp  0 sin(0 {amplitude} {fin} 0 0 0)
+vsn  sn  0 sin(0 {amplitude} {fin} 0 0 180)
+rsp  sp  inp 50
+rsn  sn  inn 50
+
+xdut vdd 0 inp inn test trim5 trim4 trim3 trim2 trim1 trim0 clk_out klokvier
+
+* output load: a flip-flop clock pin and 20 fF of wire
+xload 0 clk_out 0 0 vddl vddl q_load sky130_fd_sc_hd__dfxtp_1
+cwire clk_out 0 20f
+
+* start the ring away from its balanced point
+.ic v(xdut.op0)={0.9 * vdd} v(xdut.on0)={0.5 * vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(xdut.op0) v(xdut.on0) v(clk_out) i(vdd) {probes}
+tran {STEP_PS}p {stop_ns}n {start_ns}n
+let vin = v(inp) - v(inn)
+let ring = v(xdut.op0) - v(xdut.on0)
+let clk = v(clk_out)
+wrdata {setup.folder / name}.dat vin ring clk
+meas tran supply_a avg i(vdd) from={start_ns}n to={stop_ns}n
+.endc
+.end
+"""
+
+
+def simulate(setup, name, text):
+    """Run one deck in its own ngspice process; any failure raises."""
+    path = setup.folder / f"{name}.sp"
+    path.write_text(text)
+    log = setup.folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    setup.runs.append(name)
+    if done.returncode != 0 or FAILURES.search(output):
+        found = FAILURES.search(output)
+        raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {done.returncode}'}), see {log}")
+    if not (setup.folder / f"{name}.dat").is_file():
+        raise SimulationError(f"ngspice wrote no waveforms in {name}, see {log}")
+    return output
+
+
+def measured(output, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)
+    if not match:
+        raise SimulationError(f"ngspice printed no {name}")
+    return float(match[1])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def free_running(setup, code):
+    """clk_out frequency with injection off (test mode), for the search."""
+    name = f"search_{code:02d}"
+    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0))
+    waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
+    return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLE_NS * 1e-9)
+
+
+def search(setup):
+    """Six-step binary search from code 32, MSB first; a bit is cleared when f0 is above target."""
+    frequency, code = {}, 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        frequency[trial] = free_running(setup, trial)
+        if frequency[trial] <= TARGET_HZ:
+            code = trial
+
+    # The bracket is code and code + 1; code 0 is never a trial, so it is measured once more.
+    if code not in frequency:
+        frequency[code] = free_running(setup, code)
+    railed = (code == 63 and frequency[63] < TARGET_HZ) or (code == 0 and frequency[0] > TARGET_HZ)
+    candidates = [c for c in (code, code + 1) if c in frequency]
+    chosen = min(candidates, key=lambda c: abs(frequency[c] - TARGET_HZ))
+    step = None
+    if code + 1 in frequency:
+        step = 100 * (frequency[code + 1] - frequency[code]) / frequency[code]
+    return {"code": chosen, "frequency": frequency, "railed": railed, "step_pct": step}
+
+
+def locked_run(setup, name, code, fin, amplitude, stop_ns=LOCK_NS, start_ns=None, probes=""):
+    """A mission-mode run; the lock window is its last 32 output cycles."""
+    start_ns = stop_ns / 2 if start_ns is None else start_ns
+    output = simulate(setup, name, deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, probes))
+    waves = read_waveforms(setup.folder / f"{name}.dat", ("vin", "ring", "clk"))
+    return waves, output
+
+
+def parallel(jobs):
+    """Run independent callables, JOBS at a time; the first failure is raised."""
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,155 @@
+.. ==============================================================================
+.. design_review.rst   Review findings, fixes and covering runs
+.. ==============================================================================
+
+Klokvier design review
+======================
+
+The plan was reviewed twice by reading. Each finding was worked through with
+numbers before any circuit was drawn. The table gives the failing case, its
+severity, the fix carried by the design (or the reason for none), and the
+test or run that covers it. Where the part is not built yet the row names it.
+
+1. First review
+---------------
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A linear DAC centred on code 32 leaves 1.21 to 1.33 of f(32) above the
+       nominal and 1.36 to 1.51 below it, so a slow corner rails at code 63
+       and misses the trim error by 6 to 9%.
+     - high
+     - The nominal code sits near 22 from the measured f0 law (base of 58
+       units under the 63 trim units), and a search that ends railed is
+       reported.
+     - lock bench: trim_code, f_code00_mhz, f_code63_mhz, search_railed at
+       every corner. The model_trim bench is not built yet (model).
+   * - 2
+     - A square-law injector in parallel with the tail raises the tail DC by
+       2 to 6% at 300 mV, which moves the band centre 1 to 5% with amplitude
+       and away from the test-mode centre.
+     - high
+     - Each injector has its own poly drain load and reaches its tail through
+       a MIM capacitor, so no injector DC enters the ring.
+     - lock bench: tail_ua_000mv, tail_ua_150mv, tail_ua_300mv and
+       mode_shift_pct; adler bench: centre_shift_pct.
+   * - 3
+     - Grounding the injector gates while their resistors stay on the shared
+       replica node starves the replica and the dummies in the test mode.
+     - medium
+     - The test switch opens the replica end of the gate resistors before it
+       grounds them; no dummies share the node.
+     - lock bench: f0_test_mhz against centre_mhz (mode_shift_pct).
+   * - 4
+     - A pfet_01v8 diode load with an lvt pair leaves about 0.11 V on the
+       tail node at ss_cold and 1.62 V.
+     - high
+     - lvt PMOS loads (10 um) and lvt pair (8 um); the injector needs no ring
+       headroom.
+     - lock bench: tail_min_v at ss_cold.
+   * - 5
+     - The Adler relation mixed input and output frequency, so the fitted
+       half-width was above 300% whatever the circuit did.
+     - high
+     - f_in/4 - fc = E k sin(phi - alpha) in output frequency, with fc, E k
+       and alpha fitted from three locked points.
+     - unit tests of the fit (known width, known centre shift), lock bench
+       halfwidth_pct.
+   * - 6
+     - Points half a half-width apart and 0.5 degree of phase error put the
+       fitted centre 0.45% rms off, against the 1% centre-shift limit.
+     - medium
+     - Outer points at 0.85 of the two-point prediction; phase resolved to
+       well under 0.2 degree.
+     - unit tests with planted 0.5 degree errors (centre within 0.15%);
+       adler bench.
+   * - 7
+     - The prescaler's inverting path at 1 GHz on sky130hd has between -40
+       and +35 ps of slack at ss_100C_1v60, and ref_clk was timed as a 1 GHz
+       clock.
+     - high
+     - clk_out constrained at 1 GHz, the counter on the divided clock,
+       ref_clk at 100 MHz, the prescaler placed on one clock buffer.
+     - Not built yet (prescaler, counter and flow): flow_setup and flow_hold
+       stand in signoff/pending.
+   * - 8
+     - 740 ns of transient in one deck took 10 to 27 CPU minutes, over the
+       5 minute cap, and the whole CI reached 210 CPU minutes.
+     - medium
+     - Locked runs of 120 ns and search runs of 15 ns, each locked run in its
+       own process, the first locked run timed before the budgets were set.
+     - The CPU time of each bench, recorded in the README.
+   * - 9
+     - done stays high with the previous count after start, and a stopped
+       ring hangs the search.
+     - medium
+     - start clears done, done rises on a toggle returned for this
+       measurement, and a timeout ends a measurement with a zero count.
+     - Not built yet (counter): logic_bench stands in signoff/pending.
+
+2. Second review
+----------------
+
+The second review read the plan against the specification. Each case below
+was checked with the shortest run that shows it. The table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Phase taken at clk_out counts the buffer delay td as Adler phase,
+       360 f_in td, which changes by 360 x 0.2 GHz x td across the
+       3.10 to 3.30 GHz points and biases the fitted width. The case held:
+       the lock bench measures td at 320 ps (tt) to 740 ps (ss_cold), which
+       would add 23 to 53 degrees across the three points.
+     - high
+     - The output phase is taken from the ring's stage-0 differential
+       crossings, inside the ring; clk_out serves only the division check
+       and the duty cycle.
+     - Package tests with a known fixed delay on clk (tests/unit); lock
+       bench buffer_delay_ps.
+   * - 2
+     - The trim search can clock the prescaler above the 1 GHz at which it
+       is timed, when f0 at code 32 is high, and a prescaler that misses
+       setup divides by 6 and misleads the search.
+     - high
+     - Not built yet (prescaler and counter). The rule is entered with the
+       part in signoff/pending: the logic is timed at the highest frequency
+       the search visits, which the lock bench prints at every corner as
+       search_fmax_mhz.
+     - lock bench search_fmax_mhz; flow_setup when the logic is built.
+   * - 3
+     - A mismatch deck that calls reset after alterparam can draw new
+       mismatch at every step, so the locked ring is not the trimmed one.
+     - high
+     - The lock_mc deck changes only sources, with alter, and never calls
+       reset. It measures the chosen code a second time.
+     - The project row lock_mc.repeat_shift_pct (at most 0.05%) in every
+       mismatch sample.
+   * - 4
+     - No recorded sweep confirms the fitted band edges, so a ring whose
+       phase response departs from a sine near the edges passes the
+       half-width row on the extrapolated fit. The case held at tt: the
+       upper outer point at 0.85 of the prediction did not lock, and the
+       lower one at 300 mV needed 0.7.
+     - high
+     - `make sweep` runs transients at 0.9 and 1.1 of the fitted half-width
+       about the fitted centre, at every corner at 300 mV and at tt at
+       150 mV, and records every result in runs/band_sweep.csv.
+     - runs/band_sweep.csv (see the README for the run that made it).

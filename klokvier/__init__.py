@@ -1,0 +1,45 @@
+# =============================================================================
+# __init__.py
+# Injection-locking measurement from ngspice waveforms
+# =============================================================================
+
+from .adler import AdlerFit, centre_shift_pct, fit_three_point, fit_two_point, width_ratio
+from .crossings import crossings_at, rising_crossings
+from .errors import FitError, KlokvierError, MeasurementError, WaveformError
+from .lock import (
+    LockReport,
+    duty_cycle,
+    free_running_frequency,
+    lock_report,
+    mean_frequency,
+    mean_phase,
+    phase_series,
+    wrap_phase,
+)
+from .plot import plot
+from .waveforms import Waveforms, read_waveforms
+
+__all__ = [
+    "AdlerFit",
+    "FitError",
+    "KlokvierError",
+    "LockReport",
+    "MeasurementError",
+    "WaveformError",
+    "Waveforms",
+    "centre_shift_pct",
+    "crossings_at",
+    "duty_cycle",
+    "fit_three_point",
+    "fit_two_point",
+    "free_running_frequency",
+    "lock_report",
+    "mean_frequency",
+    "mean_phase",
+    "phase_series",
+    "plot",
+    "read_waveforms",
+    "rising_crossings",
+    "width_ratio",
+    "wrap_phase",
+]

@@ -1,0 +1,20 @@
+# =============================================================================
+# errors.py
+# Exceptions raised by the locking measurement
+# =============================================================================
+
+
+class KlokvierError(Exception):
+    """Base of every error that stops a measurement."""
+
+
+class WaveformError(KlokvierError):
+    """A waveform file is missing, empty or cannot be parsed."""
+
+
+class MeasurementError(KlokvierError):
+    """A waveform holds too few crossings to measure."""
+
+
+class FitError(KlokvierError):
+    """Adler fit points are too few or ill-conditioned."""
