@@ -2,7 +2,9 @@
 # adler.py   Adler fits at 300 mV and 150 mV, typical corner
 # ==============================================================================
 
+import resource
 import sys
+import time
 
 import divider
 from klokvier import KlokvierError, centre_shift_pct, fit_three_point, lock_report, width_ratio
@@ -45,6 +47,7 @@ def outer_point(setup, name, code, fit, sign, amplitude):
 
 def main():
     setup = divider.Setup.from_signoff()
+    started = time.process_time()
     code = divider.search(setup)["code"]
     figure("trim_code", code)
 
@@ -81,6 +84,8 @@ def main():
     figure("width_ratio", width_ratio(fits["150mv"], fits["300mv"]))
     figure("centre_shift_pct", abs(centre_shift_pct(fits["150mv"], fits["300mv"])))
     figure("centre_shift_signed_pct", centre_shift_pct(fits["150mv"], fits["300mv"]))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
 
 
 if __name__ == "__main__":

@@ -98,9 +98,10 @@ def measure(setup):
 
 
 def buffer_delay(waves, vdd):
-    """Mean delay from the ring's stage-0 rising crossing to the next clk_out rising edge."""
+    """Mean delay from the ring's stage-0 rising crossing to the next clk_out edge of either sense."""
     ring = rising_crossings(waves.time, waves["ring"], 0.1)
-    clock = crossings_at(waves.time, waves["clk"], vdd / 2, "rising", 0.1 * vdd)
+    clock = np.sort(np.concatenate([crossings_at(waves.time, waves["clk"], vdd / 2, edge, 0.1 * vdd)
+                                    for edge in ("rising", "falling")]))
     delays = [clock[clock > edge][0] - edge for edge in ring[-33:] if (clock > edge).any()]
     if not delays:
         raise KlokvierError("no clk_out edge follows the ring's crossings")
