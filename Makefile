@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all main sweep netlist venv test unit signoff clean
+.PHONY: all main law sweep netlist venv test unit signoff clean
 
 all: main
 
@@ -48,6 +48,10 @@ $(PYTHON): requirements.txt
 
 main: netlist venv
 	$(PYTHON) benches/main.py --out $(BUILD)/main
+
+# f0 against tail current over the trim codes, test mode
+law: netlist venv
+	$(PYTHON) benches/law.py --out $(BUILD)/law
 
 # Transients just inside and outside the fitted band edges at every corner,
 # recorded in runs/band_sweep.csv. Too long for CI.

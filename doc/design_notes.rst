@@ -101,3 +101,16 @@ ss_cold: the ring swung only 0.3 V, the first inverter gave 0.4 V, and the
 keepers between the two rails latched. A gain stage with the ratio of the
 first inverter now sits before the keepers on both rails, and clk_out
 toggles rail to rail at every corner.
+
+11. Mismatch sample beyond the trim range (open)
+------------------------------------------------
+
+In the 10-sample mismatch run at ss_hot four samples were trimmed to the top
+code 63, and sample 4 reached only 774 MHz there, so it did not lock at
+3.2 GHz. At ss_hot the nominal ring already needs code 60, and mismatch moves
+f0 at code 32 over 638 to 689 MHz. This is the first recorded attempt. The
+fix under study widens the trim range by lowering the DAC's base from 58 to
+48 units while the tail mirror ratio rises from 3 to 3.4, which keeps code 27
+at 800 MHz at tt and moves ss_hot to about code 56 and ff_cold to about code 4.
+The largest step at code 0 then rises to about 2% at ss_cold, which the
+model's trim_step_all row must show first.

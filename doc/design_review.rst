@@ -33,7 +33,8 @@ The findings of the first review are listed in the table below.
        units under the 63 trim units), and a search that ends railed is
        reported.
      - lock bench: trim_code, f_code00_mhz, f_code63_mhz, search_railed at
-       every corner. The model_trim bench is not built yet (model).
+       every corner. The model_trim bench is not built yet (model). The
+       mismatch run still rails at ss_hot (trim_mismatch, pending).
    * - 2
      - A square-law injector in parallel with the tail raises the tail DC by
        2 to 6% at 300 mV, which moves the band centre 1 to 5% with amplitude
@@ -116,8 +117,8 @@ was checked with the shortest run that shows it. The table gives the outcome.
      - Phase taken at clk_out counts the buffer delay td as Adler phase,
        360 f_in td, which changes by 360 x 0.2 GHz x td across the
        3.10 to 3.30 GHz points and biases the fitted width. The case held:
-       the lock bench measures td at 320 ps (tt) to 740 ps (ss_cold), which
-       would add 23 to 53 degrees across the three points.
+       the lock bench measures td at 169 ps (ss_cold) to 485 ps (ss_hot),
+       which would add 12 to 35 degrees across the three points.
      - high
      - The output phase is taken from the ring's stage-0 differential
        crossings, inside the ring; clk_out serves only the division check
@@ -140,8 +141,8 @@ was checked with the shortest run that shows it. The table gives the outcome.
      - high
      - The lock_mc deck changes only sources, with alter, and never calls
        reset. It measures the chosen code a second time.
-     - The project row lock_mc.repeat_shift_pct (at most 0.05%) in every
-       mismatch sample.
+     - The project row repeat_shift (lock_mc.repeat_shift_pct, at most
+       0.05%) in every mismatch sample; the first run gave at most 6e-5%.
    * - 4
      - No recorded sweep confirms the fitted band edges, so a ring whose
        phase response departs from a sine near the edges passes the
@@ -152,4 +153,5 @@ was checked with the shortest run that shows it. The table gives the outcome.
      - `make sweep` runs transients at 0.9 and 1.1 of the fitted half-width
        about the fitted centre, at every corner at 300 mV and at tt at
        150 mV, and records every result in runs/band_sweep.csv.
-     - runs/band_sweep.csv (see the README for the run that made it).
+     - `make sweep`. Its results are not recorded yet, so the case stays
+       open in signoff/pending (band_sweep).
