@@ -5,7 +5,7 @@
 
 from .adler import AdlerFit, centre_shift_pct, fit_three_point, fit_two_point, width_ratio
 from .crossings import crossings_at, rising_crossings
-from .errors import FitError, KlokvierError, MeasurementError, WaveformError
+from .errors import FitError, KlokvierError, MeasurementError, NotLockedError, WaveformError
 from .lock import (
     LockReport,
     duty_cycle,
@@ -17,16 +17,21 @@ from .lock import (
     wrap_phase,
 )
 from .plot import plot
+from .timing import CLK_EDGE, LockTime, buffer_delay, lock_time
 from .waveforms import Waveforms, read_waveforms
 
 __all__ = [
     "AdlerFit",
+    "CLK_EDGE",
     "FitError",
     "KlokvierError",
     "LockReport",
+    "LockTime",
     "MeasurementError",
+    "NotLockedError",
     "WaveformError",
     "Waveforms",
+    "buffer_delay",
     "centre_shift_pct",
     "crossings_at",
     "duty_cycle",
@@ -34,6 +39,7 @@ __all__ = [
     "fit_two_point",
     "free_running_frequency",
     "lock_report",
+    "lock_time",
     "mean_frequency",
     "mean_phase",
     "phase_series",

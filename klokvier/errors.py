@@ -16,5 +16,9 @@ class MeasurementError(KlokvierError):
     """A waveform holds too few crossings to measure."""
 
 
+class NotLockedError(MeasurementError):
+    """A run is not locked over its last window."""
+
+
 class FitError(KlokvierError):
     """Adler fit points are too few or ill-conditioned."""

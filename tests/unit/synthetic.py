@@ -35,6 +35,7 @@ def run(
     ratio=4.0,
     clk_ratio=None,
     delay=30e-12,
+    inverting=False,
     duty_pct=50.0,
     amplitude=0.2,
     vdd=VDD,
@@ -44,7 +45,8 @@ def run(
     """Columns time, vin, ring, clk of a divider run.
 
     phase_deg is a constant or a function of time. The ring's stage-0 output
-    carries the phase, and clk is the ring delayed by delay.
+    carries the phase, and clk is the ring delayed by delay, inverted when
+    inverting is set.
     """
     trajectory = phase_deg if callable(phase_deg) else (lambda t: np.full_like(t, float(phase_deg)))
     time = time_grid(duration, step, seed)
@@ -58,6 +60,8 @@ def run(
         clock_angle = 2 * np.pi * fin / clk_ratio * (time - delay)
     threshold = np.cos(np.pi * duty_pct / 100)
     clk = vdd / 2 * (1 + np.tanh(8 * (np.sin(clock_angle) - threshold)))
+    if inverting:
+        clk = vdd - clk
 
     return {"time": time, "vin": vin, "ring": ring, "clk": clk}
 

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from klokvier import crossings_at, lock_report, mean_phase, phase_series, read_waveforms, rising_crossings
+from klokvier import buffer_delay, crossings_at, lock_report, mean_phase, phase_series, read_waveforms, rising_crossings
 
 # Behavioural sources only, so the run needs no PDK and takes about a second
 DECK = """\
@@ -62,3 +62,9 @@ def test_ngspice_delayed_clk(ngspice_run):
     clk = crossings_at(waves.time, waves["clk"], 0.9, "rising")
     _, phases = phase_series(inputs, clk)
     assert mean_phase(phases) == pytest.approx(37.0 + 360 * 3.2e9 * 30e-12, abs=0.05)
+
+
+def test_ngspice_buffer_delay(ngspice_run):
+    # clk follows the ring by td on the rising edge, and by td + 625 ps on the falling one
+    assert buffer_delay(ngspice_run, 1.8, "rising") == pytest.approx(30e-12, abs=0.5e-12)
+    assert buffer_delay(ngspice_run, 1.8, "falling") == pytest.approx(655e-12, abs=0.5e-12)
