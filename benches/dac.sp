@@ -1,12 +1,13 @@
 Klokvier trim DAC transfer over all codes
 * ==============================================================================
-* dac.sp   Trim DAC tail current over all 64 codes
+* dac.sp   Trim DAC and ring tail current over all 64 codes
 * ==============================================================================
 
 .csparam vdd_level = {vdd}
 
 vdd    vdd    0    {vdd}
 xref   vdd    0    vbp  bias_ref
+cw_vbp vbp    0    20f
 
 * ------------------------------------------------------------------------------
 * Trim drivers
@@ -39,38 +40,76 @@ xdrv4  in4    trim4 vdd 0 driver
 xdrv5  in5    trim5 vdd 0 driver
 
 * ------------------------------------------------------------------------------
-* DAC and ring tails
+* DAC and its next stage
 * ------------------------------------------------------------------------------
 
 vmeas  vdd    vdac 0
 xdac   vdac 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 vtail trim_dac
+cw_vtail vtail 0   15f
 
-* Four stage tails, drains held at the ring's tail node; tail 0 is read
-vtail0 tail0  0    0.4
-vtails tails  0    0.4
-xtail0 tail0  vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xtail1 tails  vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xtail2 tails  vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xtail3 tails  vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* The ring and the injector bias in test mode, as the trim search sees them.
+* With the injectors off, the ring's vss pin carries the four tail currents alone.
+rinp   inp    0    50
+rinn   inn    0    50
+vtest  test   0    {vdd}
+xinj   vdd 0 vtail inp inn test g0 g1 g2 g3 inject_bias
+vring  ring_vss 0  0
+xring  vdd ring_vss vtail g0 g1 g2 g3 op0 on0 op1 on1 op2 on2 op3 on3 ring_core
+
+* ------------------------------------------------------------------------------
+* Tail nodes at their running level
+* ------------------------------------------------------------------------------
+
+* At its balanced DC point the ring holds its tail nodes about 0.1 V below
+* their running mean, which reads the tail current low, most at ss_cold where
+* the tails are near triode. A transient at code 32 measures that offset. Each
+* code is then solved twice: balanced, and with the four tail nodes held at the
+* balanced level plus the offset. The holds are open (1 Tohm) otherwise.
+rhold0 xring.tail0 hold 1e12
+rhold1 xring.tail1 hold 1e12
+rhold2 xring.tail2 hold 1e12
+rhold3 xring.tail3 hold 1e12
+vhold  hold   0    0
+
+* start the ring away from its balanced point
+.ic v(op0)={0.9 * vdd} v(on0)={0.5 * vdd}
 
 .control
 set num_threads=1
 let itail = vector(64)
+let idac = vector(64)
 let isupply = vector(64)
 
-* Code sweep
+* Code 32: running and balanced tail levels
+alter vbit5 dc = 0
+alter vbit4 dc = $&vdd_level
+alter vbit3 dc = $&vdd_level
+alter vbit2 dc = $&vdd_level
+alter vbit1 dc = $&vdd_level
+alter vbit0 dc = $&vdd_level
+save v(xring.tail0) v(xring.tail1) v(xring.tail2) v(xring.tail3) v(op0) v(on0) i(vring) i(vmeas)
+tran 10p 32n
+let tails = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4
+let swing = v(op0) - v(on0)
+meas tran swing_min min swing from=20n to=32n
+meas tran swing_max max swing from=20n to=32n
+meas tran run_tail avg tails from=20n to=32n
+
+* A ring that did not start leaves no swing, and its balanced level would pass as running.
+if swing_max - swing_min < 0.2
+  echo "ring did not start: differential swing $&swing_min to $&swing_max V"
+  quit 1
+end
+set run_tail = "$&run_tail"
+op
+let balanced_tail = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4
+let offset = $run_tail - balanced_tail
+set offset = "$&offset"
+let tail_offset_mv = $offset*1e3
+print tail_offset_mv
+
+* Code sweep, its counters in the const plot that every operating point sees
+setplot const
 let code = 0
 while code < 64
   let rest = code
@@ -85,8 +124,20 @@ while code < 64
     let bit = bit + 1
   end
   op
-  let itail[code] = -i(vtail0)
+  let level = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4 + $offset
+  alter vhold dc = $&level
+  alter rhold0 = 1m
+  alter rhold1 = 1m
+  alter rhold2 = 1m
+  alter rhold3 = 1m
+  op
+  let itail[code] = i(vring)/4
+  let idac[code] = @m.xdac.xmdiode.msky130_fd_pr__nfet_01v8[id]
   let isupply[code] = i(vmeas)
+  alter rhold0 = 1e12
+  alter rhold1 = 1e12
+  alter rhold2 = 1e12
+  alter rhold3 = 1e12
   let code = code + 1
 end
 
@@ -96,13 +147,25 @@ let lsb = (itail[63] - itail[0])/63
 let step_min_lsb = minimum(steps)/lsb
 let step_max_pct = maximum(steps/itail[0,62])*100
 let i0_ua = itail[0]*1e6
+let i32_ua = itail[32]*1e6
 let i63_ua = itail[63]*1e6
+let idac0_ua = idac[0]*1e6
+let idac32_ua = idac[32]*1e6
+let idac63_ua = idac[63]*1e6
 let power_uw = maximum(isupply)*vdd_level*1e6
 print step_min_lsb
 print step_max_pct
 print i0_ua
+print i32_ua
 print i63_ua
+print idac0_ua
+print idac32_ua
+print idac63_ua
 print power_uw
+
+* Mean tail current per code, for the model's f0 law
+let itail_ua = itail*1e6
+print itail_ua
 .endc
 
 .end

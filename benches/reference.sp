@@ -1,6 +1,6 @@
-Klokvier reference start-up and loop gain
+Klokvier reference start-up, loop gains and current
 * ==============================================================================
-* reference.sp   Reference start-up, loop gain and current
+* reference.sp   Reference start-up, loop gains and current
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -15,29 +15,35 @@ xref   vddr   0    vbp  bias_ref
 * Consumers
 * ------------------------------------------------------------------------------
 
-* one reference unit into 0.8 V, the current that the start-up is judged on
+* one DAC unit into 0.8 V, the current that the start-up is judged on
 vunit  unit   0    0.8
-xunit1 unit   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
+xunit1 unit   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* DAC at code 22 (010110)
+* DAC at code 22 (010110); its gates are the follower's load
 xdac   vdd 0 vbp 0 vdd vdd 0 vdd 0 vtail trim_dac
+
+* vbp wire of the top level
+cw_vbp vbp    0    20f
 
 * ------------------------------------------------------------------------------
 * Loop-gain test currents
 * ------------------------------------------------------------------------------
 
-* Both nodes of the beta-multiplier loop get a test current. The loop gain is
-* the product of the two node-to-node ratios, one from each injection, which
-* holds because each node reaches the other only through a gate.
-itest1 0 xref.vbn   dc 0 ac 1
-itest2 0 xref.vloop dc 0 ac 0
+* Each loop gets a test current at both of its nodes, one at a time. The
+* product of the two node-to-node ratios is the return ratio of the two-node
+* reduction, T = Yab Yba / (Yaa Ybb), and T = 1 is the closed-loop
+* characteristic equation.
+itest1 0 xref.vbn    dc 0 ac 1
+itest2 0 xref.vloop  dc 0 ac 0
+itest3 0 vbp         dc 0 ac 0
+itest4 0 xref.vshift dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vdd) i(vmeas) i(vunit) v(xref.vbn) v(xref.vloop)
+save v(vdd) i(vmeas) i(vunit) v(xref.vbn) v(xref.vloop) v(vbp) v(xref.vshift)
 
 * Start-up
 tran 10n 12u
@@ -46,14 +52,14 @@ let ifinal = iunit[length(iunit)-1]
 let band = abs(iunit/ifinal - 1)
 meas tran iavg avg iunit from=11u to=12u
 meas tran isupply avg i(vmeas) from=11u to=12u
-let iref_ua = iavg*1e6
+let iunit_ua = iavg*1e6
 let power_uw = isupply*v(vdd)[length(iunit)-1]*1e6
-print iref_ua
+print iunit_ua
 print power_uw
 
 * A reference that never started also sits still, so it is caught by its current.
 * Its start-up time is then printed as the longest that this run can show.
-if ifinal < 1u
+if ifinal < 0.1u
   echo "reference did not start: unit current $&ifinal A at 12 us"
   let startup_us = 12 - 0.9
   print startup_us
@@ -66,7 +72,7 @@ else
   print startup_us
 end
 
-* Loop gain at 1 kHz
+* Beta multiplier: positive-feedback loop gain at 1 kHz
 ac lin 1 1k 1k
 let forward = real(v(xref.vloop)/v(xref.vbn))
 set forward = "$&forward"
@@ -75,6 +81,38 @@ alter itest2 ac = 1
 ac lin 1 1k 1k
 let loop_gain = $forward*real(v(xref.vbn)/v(xref.vloop))
 print loop_gain
+
+* Follower: vbp and vshift, swept
+alter itest2 ac = 0
+alter itest3 ac = 1
+ac dec 20 1k 10g
+let ratio_ab = v(xref.vshift)/v(vbp)
+set first = $curplot
+alter itest3 ac = 0
+alter itest4 ac = 1
+ac dec 20 1k 10g
+
+* The loop is negative feedback, so -T starts near 0 degrees.
+let loop = -{$first}.ratio_ab*v(vbp)/v(xref.vshift)
+let gain = mag(loop)
+let phase = cph(loop)*180/pi
+let points = length(gain)
+let above = gain gt 1
+let changes = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+let follower_gain_1khz = gain[0]
+print follower_gain_1khz
+
+* Only one falling unity crossing in the sweep gives a phase margin; else no figure.
+if changes ne 1 or gain[0] le 1
+  echo "follower loop: $&changes unity crossings between 1 kHz and 10 GHz, no phase margin"
+else
+  meas ac crossing when gain=1 fall=1
+  meas ac phase_c find phase at=crossing
+  let follower_pm_deg = 180 + phase_c
+  let follower_fc_mhz = crossing/1e6
+  print follower_pm_deg
+  print follower_fc_mhz
+end
 .endc
 
 .end
