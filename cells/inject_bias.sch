@@ -16,30 +16,36 @@ C {opin.sym} -400 20 0 0 {name=p8 lab=g1}
 C {opin.sym} -400 40 0 0 {name=p9 lab=g2}
 C {opin.sym} -400 60 0 0 {name=p10 lab=g3}
 T {Replica bias} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MT W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MT W=9.6 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -100 0 0 {name=l1 sel=true lab=vtail}
 C {lab_pin.sym} -580 -130 0 1 {name=l2 sel=true lab=mirror}
 C {lab_pin.sym} -580 -70 0 1 {name=l3 sel=true lab=vss}
 C {lab_pin.sym} -580 -100 0 1 {name=l4 sel=true lab=vss}
-T {a quarter of the DAC diode: 10 uA at code 27, follows the tail current} -540 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=MD W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {a fifth of a ring tail: 25 uA at tt, follows the code; recharges the gates in 20 ns after test falls} -540 -110 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -300 0 0 {name=MD W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -620 -300 0 0 {name=l5 sel=true lab=mirror}
 C {lab_pin.sym} -580 -330 0 1 {name=l6 sel=true lab=vdd}
 C {lab_pin.sym} -580 -270 0 1 {name=l7 sel=true lab=mirror}
 C {lab_pin.sym} -580 -300 0 1 {name=l8 sel=true lab=vdd}
-T {PMOS mirror 1:1} -540 -310 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MB0 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt PMOS mirror 1:1, L=2 for matching: leaves MT 0.3 V above Vdsat at ss_cold} -540 -310 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MB0 W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 sel=true lab=mirror}
 C {lab_pin.sym} 20 -330 0 1 {name=l10 sel=true lab=vdd}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 sel=true lab=rep}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sel=true lab=vdd}
-T {the replica current tracks the code, so the band tracks f0} 60 -310 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR W=0.7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of MD} 60 -310 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR W=32 L=0.25 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l13 sel=true lab=rep}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 sel=true lab=rep}
-C {lab_pin.sym} 20 -70 0 1 {name=l15 sel=true lab=vss}
+C {lab_pin.sym} 20 -70 0 1 {name=l15 sel=true lab=rdeg}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 sel=true lab=vss}
-T {replica of the injector: same W and L, 1:1} 60 -110 0 0 0.16 0.16 {}
+T {64 fingers of the injector's 0.5 um finger: sets the injector gate} 60 -110 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MRD W=3.36 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 100 0 0 {name=l53 sel=true lab=vdd}
+C {lab_pin.sym} 20 70 0 1 {name=l54 sel=true lab=rdeg}
+C {lab_pin.sym} 20 130 0 1 {name=l55 sel=true lab=vss}
+C {lab_pin.sym} 20 100 0 1 {name=l56 sel=true lab=vss}
+T {triode, gate at vdd: raises the injector overdrive where vdd - Vt is small, so the band holds at the slow corners} 60 90 0 0 0.16 0.16 {}
 T {Test switch} 1000 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MSP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -300 0 0 {name=l17 sel=true lab=test}
@@ -57,7 +63,12 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l25 sel=true lab=testb}
 C {lab_pin.sym} 1420 -330 0 1 {name=l26 sel=true lab=rep}
 C {lab_pin.sym} 1420 -270 0 1 {name=l27 sel=true lab=gbias}
 C {lab_pin.sym} 1420 -300 0 1 {name=l28 sel=true lab=vss}
-T {opens the replica first in test mode; no DC flows} 1460 -310 0 0 0.16 0.16 {}
+T {transmission gate with MS1P: passes the bias level at every corner, opens in test mode} 1460 -310 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MS1P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -300 0 0 {name=l57 sel=true lab=test}
+C {lab_pin.sym} 1820 -330 0 1 {name=l58 sel=true lab=rep}
+C {lab_pin.sym} 1820 -270 0 1 {name=l59 sel=true lab=gbias}
+C {lab_pin.sym} 1820 -300 0 1 {name=l60 sel=true lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MS2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -100 0 0 {name=l29 sel=true lab=test}
 C {lab_pin.sym} 1420 -130 0 1 {name=l30 sel=true lab=gbias}

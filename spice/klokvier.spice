@@ -2,8 +2,9 @@
 * klokvier.spice   Klokvier top level with estimated wire loads
 * ==============================================================================
 *
-* The wire loads are estimates for the planned floorplan (met2 and met3 at about
-* 0.2 fF/um), kept here so that a drawn cell's LVS never sees them.
+* The wire loads are estimates of the runs between the blocks (met2 and met3 at
+* about 0.2 fF/um). The drawn ring core holds its own wiring, so only the runs
+* outside it are here, and a drawn cell's LVS never sees them.
 
 .subckt klokvier vdd vss inp inn test trim5 trim4 trim3 trim2 trim1 trim0 clk_out
 
@@ -29,13 +30,13 @@ cw_vtail  vtail  vss  15f
 cw_inp    inp    vss  10f
 cw_inn    inn    vss  10f
 
-* injector gates, about 25 um each
+* injector gates from inject_bias to the core's edge, about 25 um each
 cw_g0     g0     vss  5f
 cw_g1     g1     vss  5f
 cw_g2     g2     vss  5f
 cw_g3     g3     vss  5f
 
-* ring taps to the output buffer, about 15 um each, equal for every stage
+* ring taps from the core's edge to the output buffer, about 15 um each
 cw_op0    op0    vss  3f
 cw_on0    on0    vss  3f
 cw_op1    op1    vss  3f
