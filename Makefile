@@ -10,10 +10,13 @@ PYTHON3  ?= python3
 CELLS    := bias_ref trim_dac inject_bias ring_core out_buffer
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := $(BUILD)/layout
+CORE     := $(BUILD)/extracted/ring_core.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all main law sweep netlist venv test unit signoff clean
+.PHONY: all main law sweep mc-ff-cold netlist layout layout-png extract venv test unit signoff clean
 
 all: main
 
@@ -32,6 +35,27 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(BUILD)/netlist/$*.raw > $@
 
 # ------------------------------------------------------------------------------
+# Ring core layout, drawn by layout/ring_core.tcl in Magic
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)/ring_core.gds
+
+# Magic runs in batch from the layout folder, with an empty HOME as in CI.
+$(LAYOUT)/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p $(LAYOUT)/home
+	rm -f $@
+	cd $(LAYOUT) && HOME=$(abspath $(LAYOUT)/home) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/ring_core.tcl) < /dev/null > magic.log 2>&1
+	@grep -q "^ring_core:" $(LAYOUT)/magic.log && test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "magic wrote no layout"; exit 1; }
+	@grep "^ring_core:" $(LAYOUT)/magic.log
+
+# Layout picture, drawn from the GDS by layout/ring_core_png.py in klayout -zz
+layout-png: doc/plots/ring_core_layout.png
+
+doc/plots/ring_core_layout.png: $(LAYOUT)/ring_core.gds layout/ring_core_png.py
+	klayout -zz -r layout/ring_core_png.py -rd gds=$< -rd png=$@
+
+# ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------
 
@@ -46,17 +70,30 @@ $(PYTHON): requirements.txt
 # Main run: whole divider at tt, trimmed and locked, Adler fit and plot
 # ------------------------------------------------------------------------------
 
-main: netlist venv
-	$(PYTHON) benches/main.py --out $(BUILD)/main
+main: netlist venv extract
+	$(PYTHON) benches/main.py --out $(BUILD)/main --core $(CORE)
 
-# f0 against tail current over the trim codes, test mode
-law: netlist venv
-	$(PYTHON) benches/law.py --out $(BUILD)/law
+# f0 against tail current over the trim codes, test mode, at one corner
+CORNER ?= tt
+law: netlist venv extract
+	$(PYTHON) benches/law.py --corner $(CORNER) --out $(BUILD)/law_$(CORNER) --core $(CORE)
 
 # Transients just inside and outside the fitted band edges at every corner,
 # recorded in runs/band_sweep.csv. Too long for CI.
-sweep: netlist venv
-	$(PYTHON) benches/sweep.py --out $(BUILD)/sweep --record runs/band_sweep.csv
+sweep: netlist venv extract
+	$(PYTHON) benches/sweep.py --out $(BUILD)/sweep --record runs/band_sweep.csv --core $(CORE)
+
+# Ten mismatch samples of lock_mc at ff_cold, recorded in runs/lock_mc_ff_cold.csv.
+# Too long for CI.
+mc-ff-cold: netlist venv layout
+	$(PYTHON) benches/mc_record.py --corner ff_cold --samples 10 --out $(BUILD)/mc_ff_cold --record runs/lock_mc_ff_cold.csv
+
+# Extracted ring core, as signoff simulates it
+extract: $(CORE)
+
+$(CORE): $(LAYOUT)/ring_core.gds $(BUILD)/netlist/ring_core.spice
+	signoff extract signoff/ring_core.toml ring_core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -67,7 +104,7 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests/unit
 
-signoff: netlist venv
+signoff: netlist venv layout
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
