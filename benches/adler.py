@@ -2,7 +2,6 @@
 # adler.py   Adler fits at 300 mV and 150 mV, typical corner
 # ==============================================================================
 
-import resource
 import sys
 import time
 
@@ -84,8 +83,7 @@ def main():
     figure("width_ratio", width_ratio(fits["150mv"], fits["300mv"]))
     figure("centre_shift_pct", abs(centre_shift_pct(fits["150mv"], fits["300mv"])))
     figure("centre_shift_signed_pct", centre_shift_pct(fits["150mv"], fits["300mv"]))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
+    figure("cpu_s", divider.cpu_seconds(started))
 
 
 if __name__ == "__main__":

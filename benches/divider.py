@@ -5,21 +5,25 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
+import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from klokvier import lock_report, read_waveforms, free_running_frequency
+from klokvier import KlokvierError, lock_report, read_waveforms, free_running_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "klokvier.spice"
 TARGET_HZ = 800e6
 INPUT_HZ = 3.2e9
 SOURCE_PEAK = 0.15                 # each leg, antiphase, behind 50 ohm
-SEARCH_NS = 32
-SETTLE_NS = 18                     # tail and injector-drain levels settle after the start kick
-LOCK_NS = 120
-STEP_PS = 2
+SEARCH_NS = 28
+SETTLE_NS = 14                     # f0 is within 0.1% of its settled value after the start kick
+LOCK_NS = 80
+WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
+STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
 JOBS = int(os.environ.get("KLOKVIER_JOBS", "3"))
 
 # ngspice prints these and goes on, so they are looked for in every log
@@ -58,9 +62,12 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes=""):
-    """One transient of the whole divider with its bench around it."""
+def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", test_fall_ns=None):
+    """One transient of the whole divider with its bench around it; test falls at test_fall_ns if given."""
     vdd = setup.vdd
+    test_source = f"{test * vdd}"
+    if test_fall_ns is not None:
+        test_source = f"pwl(0 {test * vdd} {test_fall_ns}n {test * vdd} {test_fall_ns + 0.1}n 0)"
     drivers = "\n".join(
         f"vt{bit} t{bit}_in 0 {level * vdd}\n"
         f"xd{bit} t{bit}_in 0 0 vddl vddl trim{bit} sky130_fd_sc_hd__buf_1"
@@ -76,7 +83,7 @@ vddl  vddl  0 {vdd}
 
 * trim and test pins, driven by kit buffers
 {drivers}
-vtest test_in 0 {test * vdd}
+vtest test_in 0 {test_source}
 xdtest test_in 0 0 vddl vddl test sky130_fd_sc_hd__buf_1
 
 * differential input, 50 ohm each leg, antiphase
@@ -168,7 +175,7 @@ def search(setup):
 
 def locked_run(setup, name, code, fin, amplitude, stop_ns=LOCK_NS, start_ns=None, probes=""):
     """A mission-mode run; the lock window is its last 32 output cycles."""
-    start_ns = stop_ns / 2 if start_ns is None else start_ns
+    start_ns = stop_ns - WINDOW_NS if start_ns is None else start_ns
     output = simulate(setup, name, deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, probes))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("vin", "ring", "clk"))
     return waves, output
@@ -179,3 +186,54 @@ def parallel(jobs):
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
+
+
+# ------------------------------------------------------------------------------
+# Netlist look-ups
+# ------------------------------------------------------------------------------
+
+def instances(setup, cell, model, distinct=False, **nets):
+    """Names of the kit devices of model in subcircuit cell whose terminals sit on nets.
+
+    nets names terminals by d, g, s and b. The extracted layout renumbers its
+    devices, so probes find them by their connections, never by name. With
+    distinct, only the first of the devices on the same four nets is kept.
+    """
+    text = re.sub(r"\n\+", " ", setup.netlist.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise SimulationError(f"{setup.netlist} holds no subcircuit {cell}")
+    found, seen = [], set()
+    for line in body[0].splitlines():
+        words = line.split()
+        kit = [index for index, word in enumerate(words) if word.lower() == f"sky130_fd_pr__{model}"]
+        if not words or not words[0].lower().startswith("x") or not kit:
+            continue
+        terminals = dict(zip("dgsb", (word.lower() for word in words[1:kit[0]])))
+        if all(terminals.get(key) == net for key, net in nets.items()):
+            if distinct and tuple(terminals.values()) in seen:
+                continue
+            seen.add(tuple(terminals.values()))
+            found.append(words[0].lower())
+    if not found:
+        raise SimulationError(f"no {model} in {cell} on {nets}")
+    return found
+
+
+def probe(block, name, model, parameter):
+    return f"@m.xdut.{block}.{name}.msky130_fd_pr__{model}[{parameter}]"
+
+
+def cpu_seconds(started):
+    """Process time of this bench since started, its ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - started + usage.ru_utime + usage.ru_stime
+
+
+def run_bench(name, measure):
+    """Run a bench's measurement on the signoff setup; a failure exits 1 with its reason."""
+    try:
+        measure(Setup.from_signoff())
+    except (SimulationError, KlokvierError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

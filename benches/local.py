@@ -40,9 +40,16 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def netlist():
-    """The leaf cells as netlisted by the build, and the kit cells of the bench."""
-    parts = [(divider.ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in LEAVES]
+def netlist(core=None):
+    """The leaf cells as netlisted by the build, and the kit cells of the bench.
+
+    core, if given, is a netlist of ring_core (its extracted layout) that
+    replaces the schematic's.
+    """
+    paths = {cell: divider.ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LEAVES}
+    if core is not None:
+        paths["ring_core"] = Path(core)
+    parts = [path.read_text() for path in paths.values()]
     kit = CELLS.read_text()
     for name in KIT_CELLS:
         match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", kit)
@@ -52,12 +59,12 @@ def netlist():
     return "\n".join(parts) + "\n"
 
 
-def setup(name, folder):
+def setup(name, folder, core=None):
     """A Setup for corner name, with its header and netlist written into folder."""
     corner = corners()[name]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header({"res": "nom", "cap": "nom"} | corner))
-    (folder / "cells.spice").write_text(netlist())
+    (folder / "cells.spice").write_text(netlist(core))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     return divider.Setup(folder / "header.spice", folder / "cells.spice", folder, corner["vdd"], name)

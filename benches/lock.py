@@ -2,33 +2,67 @@
 # lock.py   Trim search, mission run and locked runs at one corner
 # ==============================================================================
 
-import resource
 import sys
 import time
 
 import divider
-import numpy as np
-from klokvier import KlokvierError, crossings_at, fit_three_point, lock_report, rising_crossings
+import klokvier
+from klokvier import fit_three_point, lock_report
 
-TAIL_PROBES = " ".join(f"v(xdut.xring.tail{k})" for k in range(4))
-TAIL_CURRENT = "@m.xdut.xring.xmt0.msky130_fd_pr__nfet_01v8[id]"
 LOCKED = {"3g10": 3.10e9, "3g20": 3.20e9, "3g30": 3.30e9}
+REACH = 0.042                      # the half-width a trimmed part relies on, from its own 4 f0
+
+# Current sources whose Vds must stay 100 mV above Vdsat: block instance,
+# cell, model and the terminals that pick them out
+SOURCES = [("xref",  "bias_ref",    "nfet_01v8",     {"d": "vloop", "g": "vbn"}),
+           ("xref",  "bias_ref",    "pfet_01v8_lvt", {"d": "vbn"}),
+           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vshift"}),
+           ("xref",  "bias_ref",    "pfet_01v8",     {"g": "vbp"}),
+           ("xref",  "bias_ref",    "nfet_01v8_lvt", {"s": "vbp"}),
+           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vbp"}),
+           ("xdac",  "trim_dac",    "pfet_01v8",     {"g": "vbp"}),
+           ("xring", "ring_core",   "nfet_01v8",     {"g": "vtail"}),
+           ("xinj",  "inject_bias", "nfet_01v8",     {"g": "vtail"}),
+           ("xinj",  "inject_bias", "pfet_01v8_lvt", {"g": "mirror", "d": "rep"})]
 
 
 def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
 
-def mission(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS):
-    """A mission-mode run with the tail figures measured over its window."""
-    start_ns = stop_ns / 2
-    probes = f"{TAIL_PROBES} {TAIL_CURRENT}"
-    extra = "\n".join([f"meas tran tail_a avg {TAIL_CURRENT} from={start_ns}n to={stop_ns}n",
-                       *(f"meas tran tail{k}_min min v(xdut.xring.tail{k}) from={start_ns}n to={stop_ns}n" for k in range(4))])
-    text = divider.deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, probes).replace(".endc", extra + "\n.endc")
-    output = divider.simulate(setup, name, text)
+def ring_loads(setup):
+    """The ring's PMOS loads, whose currents together are the ring's supply current."""
+    return divider.instances(setup, "ring_core", "pfet_01v8_lvt", s="vdd")
+
+
+def current_sources(setup):
+    """One of each group of current sources on the same nets, which share their Vds."""
+    return [(block, name, model) for block, cell, model, nets in SOURCES
+            for name in divider.instances(setup, cell, model, distinct=True, **nets)]
+
+
+def mission(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS, start_ns=None, margins=False):
+    """A mission-mode run with the ring's supply current and tail level measured over its window."""
+    start_ns = stop_ns - divider.WINDOW_NS if start_ns is None else start_ns
+    window = f"from={start_ns}n to={stop_ns}n"
+    loads = [divider.probe("xring", load, "pfet_01v8_lvt", "id") for load in ring_loads(setup)]
+    lines = [f"meas tran load{k}_a avg {load} {window}" for k, load in enumerate(loads)]
+    lines += [f"meas tran tail{k}_min min v(xdut.xring.tail{k}) {window}" for k in range(4)]
+    probes = loads + [f"v(xdut.xring.tail{k})" for k in range(4)]
+
+    sources = current_sources(setup) if margins else []
+    for k, (block, device, model) in enumerate(sources):
+        for parameter in ("vds", "vdsat"):
+            probes.append(divider.probe(block, device, model, parameter))
+            lines.append(f"meas tran source{k}_{parameter} avg {probes[-1]} {window}")
+
+    text = divider.deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, " ".join(probes))
+    output = divider.simulate(setup, name, text.replace(".endc", "\n".join(lines) + "\n.endc"))
     waves = divider.read_waveforms(setup.folder / f"{name}.dat", ("vin", "ring", "clk"))
-    return {"waves": waves, "supply_a": divider.measured(output, "supply_a"), "tail_a": divider.measured(output, "tail_a"),
+    margin = {f"{block}.{device}": abs(divider.measured(output, f"source{k}_vds")) - abs(divider.measured(output, f"source{k}_vdsat"))
+              for k, (block, device, _) in enumerate(sources)}
+    return {"waves": waves, "supply_a": divider.measured(output, "supply_a"), "margin_v": margin,
+            "ring_a": sum(abs(divider.measured(output, f"load{k}_a")) for k in range(len(loads))),
             "tail_min_v": min(divider.measured(output, f"tail{k}_min") for k in range(4))}
 
 
@@ -39,22 +73,34 @@ def measure(setup):
     # Trim search, injection off
     result = divider.search(setup)
     code, frequency = result["code"], result["frequency"]
+    f0 = frequency[code]
     figure("trim_code", code)
-    figure("f0_test_mhz", frequency[code] / 1e6)
-    figure("trim_error_pct", 100 * abs(frequency[code] - divider.TARGET_HZ) / divider.TARGET_HZ)
+    figure("f0_test_mhz", f0 / 1e6)
+    figure("trim_error_pct", 100 * abs(f0 - divider.TARGET_HZ) / divider.TARGET_HZ)
     figure("search_railed", int(result["railed"]))
     if result["step_pct"] is not None:
         figure("trim_step_pct", result["step_pct"])
-    for end in (0, 63):
-        if end in frequency:
-            figure(f"f_code{end:02d}_mhz", frequency[end] / 1e6)
     figure("search_fmax_mhz", max(frequency.values()) / 1e6)
 
-    # Mission mode: zero amplitude, then locked at three frequencies and at half amplitude
-    jobs = {"mission_0mv": lambda: mission(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, 40),
-            "lock_150mv": lambda: mission(setup, "lock_150mv", code, divider.INPUT_HZ, divider.SOURCE_PEAK / 2)}
-    jobs |= {f"lock_{name}": (lambda fin=fin, name=name: mission(setup, f"lock_{name}", code, fin, divider.SOURCE_PEAK))
-             for name, fin in LOCKED.items()}
+    # Ends of the trim range, and the room they leave beyond 800 MHz
+    ends = {end: frequency[end] for end in (0, 63) if end in frequency}
+    missing = [end for end in (0, 63) if end not in ends]
+    ends |= dict(zip(missing, divider.parallel([lambda end=end: divider.free_running(setup, end) for end in missing])))
+    figure("f_code00_mhz", ends[0] / 1e6)
+    figure("f_code63_mhz", ends[63] / 1e6)
+    room_low = 100 * (1 - ends[0] / divider.TARGET_HZ)
+    room_high = 100 * (ends[63] / divider.TARGET_HZ - 1)
+    figure("room_low_pct", room_low)
+    figure("room_high_pct", room_high)
+    figure("room_pct", min(room_low, room_high))
+
+    # Mission mode: zero and half amplitude, three locked frequencies, and the reach from 4 f0
+    fins = LOCKED | {"reach_low": 4 * f0 * (1 - REACH), "reach_high": 4 * f0 * (1 + REACH)}
+    jobs = {"mission_0mv": lambda: mission(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, 40, 20),
+            "ring_150mv": lambda: mission(setup, "ring_150mv", code, divider.INPUT_HZ, divider.SOURCE_PEAK / 2, 40, 20)}
+    jobs |= {f"lock_{name}": (lambda fin=fin, name=name: mission(setup, f"lock_{name}", code, fin, divider.SOURCE_PEAK,
+                                                                 margins=name == "3g20"))
+             for name, fin in fins.items()}
     runs = dict(zip(jobs, divider.parallel(jobs.values())))
 
     free = runs["mission_0mv"]["waves"]
@@ -62,7 +108,7 @@ def measure(setup):
     figure("f0_mission_mhz", f0_mission / 1e6)
 
     points = []
-    for name, fin in LOCKED.items():
+    for name, fin in fins.items():
         report = lock_report(runs[f"lock_{name}"]["waves"], fin, setup.vdd)
         figure(f"locked_{name}", int(report.locked))
         if report.locked:
@@ -77,45 +123,35 @@ def measure(setup):
     figure("buffer_delay_ps", buffer_delay(locked["waves"], setup.vdd) * 1e12)
     figure("power_mw", -locked["supply_a"] * setup.vdd * 1e3)
     figure("tail_min_v", min(run["tail_min_v"] for run in runs.values()))
-    figure("tail_ua_000mv", runs["mission_0mv"]["tail_a"] * 1e6)
-    figure("tail_ua_150mv", runs["lock_150mv"]["tail_a"] * 1e6)
-    figure("tail_ua_300mv", locked["tail_a"] * 1e6)
+    figure("ring_ua_000mv", runs["mission_0mv"]["ring_a"] * 1e6)
+    figure("ring_ua_150mv", runs["ring_150mv"]["ring_a"] * 1e6)
+    figure("ring_ua_300mv", locked["ring_a"] * 1e6)
+    worst = min(locked["margin_v"], key=locked["margin_v"].get)
+    print(f"# smallest saturation margin in {worst}")
+    figure("sat_margin_mv", 1e3 * locked["margin_v"][worst])
 
-    # Adler fit through the three locked points, edges about the fitted centre
+    # Adler fit through every locked point at 300 mV; the half-width that a
+    # trimmed part relies on is its reach from its own 4 f0 to the nearer edge
     fit = None
-    if len(points) == 3:
+    if len(points) >= 3:
         fit = fit_three_point(points)
-        figure("halfwidth_pct", fit.halfwidth_pct)
+        figure("fit_halfwidth_pct", fit.halfwidth_pct)
         figure("centre_mhz", fit.centre_hz / 1e6)
         figure("edge_low_ghz", fit.edge_low_hz / 1e9)
         figure("edge_high_ghz", fit.edge_high_hz / 1e9)
-        figure("mode_shift_pct", 100 * (frequency[code] - fit.centre_hz) / fit.centre_hz)
+        figure("mode_shift_pct", 100 * (f0 - fit.centre_hz) / fit.centre_hz)
+        figure("halfwidth_pct", 100 * min(fit.edge_high_hz / (4 * f0) - 1, 1 - fit.edge_low_hz / (4 * f0)))
     else:
         print("# fewer than three locked points, so no Adler fit", file=sys.stderr)
 
-    figure("cpu_s", time.process_time() - started + sum_children())
+    figure("cpu_s", divider.cpu_seconds(started))
     return {"code": code, "runs": runs, "fit": fit}
 
 
 def buffer_delay(waves, vdd):
-    """Mean delay from the ring's stage-0 rising crossing to the next clk_out edge of either sense."""
-    ring = rising_crossings(waves.time, waves["ring"], 0.1)
-    clock = np.sort(np.concatenate([crossings_at(waves.time, waves["clk"], vdd / 2, edge, 0.1 * vdd)
-                                    for edge in ("rising", "falling")]))
-    delays = [clock[clock > edge][0] - edge for edge in ring[-33:] if (clock > edge).any()]
-    if not delays:
-        raise KlokvierError("no clk_out edge follows the ring's crossings")
-    return float(np.mean(delays))
-
-
-def sum_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """Mean delay from the ring's stage-0 rising crossing to the next clk_out falling edge, the buffer's sense."""
+    return klokvier.buffer_delay(waves, vdd, klokvier.CLK_EDGE)
 
 
 if __name__ == "__main__":
-    try:
-        measure(divider.Setup.from_signoff())
-    except (divider.SimulationError, KlokvierError, OSError) as error:
-        print(f"lock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    divider.run_bench("lock", measure)

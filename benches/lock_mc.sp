@@ -38,7 +38,7 @@ xload 0 clk_out 0 0 vddl vddl q_load sky130_fd_sc_hd__dfxtp_1
 cwire clk_out 0 20f
 
 * Start the ring away from its balanced point. The tail and injector-drain levels
-* then settle for about 15 ns, so every frequency is read after 18 ns.
+* then settle within 0.1% by 14 ns, so every frequency is read after 14 ns.
 .ic v(xdut.op0)={0.9 * vdd} v(xdut.on0)={0.5 * vdd}
 
 .control
@@ -70,12 +70,15 @@ while $bit gt 0.5
   alter vt3 dc = $vsup * (floor($trial / 8) - 2 * floor($trial / 16))
   alter vt4 dc = $vsup * (floor($trial / 16) - 2 * floor($trial / 32))
   alter vt5 dc = $vsup * floor($trial / 32)
-  tran 2p 32n
+  tran 10p 28n
   let clk = v(clk_out) - $vsup / 2
-  meas tran t_first when clk=0 rise=1 td=18n
-  meas tran t_last when clk=0 rise=7 td=18n
+  meas tran t_first when clk=0 rise=1 td=14n
+  meas tran t_last when clk=0 rise=7 td=14n
   let f_trial = 6 / (t_last - t_first)
   echo search code $trial f0 $&f_trial
+  if $bit eq 32
+    set f_first = "$&f_trial"
+  end
   if f_trial le 800e6
     set code = $trial
     set f_kept = "$&f_trial"
@@ -94,10 +97,10 @@ if $code eq 0
   alter vt3 dc = 0
   alter vt4 dc = 0
   alter vt5 dc = 0
-  tran 2p 32n
+  tran 10p 28n
   let clk = v(clk_out) - $vsup / 2
-  meas tran t_first when clk=0 rise=1 td=18n
-  meas tran t_last when clk=0 rise=7 td=18n
+  meas tran t_first when clk=0 rise=1 td=14n
+  meas tran t_last when clk=0 rise=7 td=14n
   let f_zero = 6 / (t_last - t_first)
   set f_kept = "$&f_zero"
 end
@@ -121,21 +124,22 @@ alter vt2 dc = $vsup * (floor($chosen / 4) - 2 * floor($chosen / 8))
 alter vt3 dc = $vsup * (floor($chosen / 8) - 2 * floor($chosen / 16))
 alter vt4 dc = $vsup * (floor($chosen / 16) - 2 * floor($chosen / 32))
 alter vt5 dc = $vsup * floor($chosen / 32)
-tran 2p 32n
+tran 10p 28n
 let clk = v(clk_out) - $vsup / 2
-meas tran t_first when clk=0 rise=1 td=18n
-meas tran t_last when clk=0 rise=7 td=18n
+meas tran t_first when clk=0 rise=1 td=14n
+meas tran t_last when clk=0 rise=7 td=14n
 let f_repeat = 6 / (t_last - t_first)
 let trim_code = $chosen
 let repeat_shift_pct = 100 * abs(f_repeat - $f_chosen) / $f_chosen
 let trim_error_pct = 100 * abs($f_chosen - 800e6) / 800e6
-print trim_code repeat_shift_pct trim_error_pct
+let f_code32_mhz = $f_first / 1e6
+print trim_code repeat_shift_pct trim_error_pct f_code32_mhz
 
 * mission mode, 300 mV peak differential at 3.2 GHz
 alter vtest dc = 0
 alter @vsp[sin] = [ 0 0.15 3.2e9 0 0 0 ]
 alter @vsn[sin] = [ 0 0.15 3.2e9 0 0 180 ]
-tran 2p 120n 60n
+tran 10p 80n 36n
 let vin = v(inp) - v(inn)
 let ring = v(xdut.op0) - v(xdut.on0)
 let clk = v(clk_out)

@@ -17,9 +17,11 @@ def main():
     parser.add_argument("--out", default="build/main")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--png", default="doc/plots/locked_tt.png")
+    parser.add_argument("--core", help="netlist of ring_core to use in place of its schematic (the extracted layout)")
     options = parser.parse_args()
 
-    setup = local.setup(options.corner, options.out)
+    setup = local.setup(options.corner, options.out, options.core)
+    print(f"# ring_core from {options.core or 'its schematic'}")
     runs = lock.measure(setup)["runs"]
     Path(options.png).parent.mkdir(parents=True, exist_ok=True)
     locked = runs["lock_3g20"]["waves"]

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import csv
 import sys
 from pathlib import Path
@@ -15,18 +16,44 @@ from klokvier import KlokvierError, fit_three_point, lock_report
 # Inside and outside are 10% of the fitted half-width from each edge.
 MARGIN = 0.10
 
+# At 150 mV the band is about half as wide, so its fit points sit 2% either
+# side of 4 f0, where 3.10 and 3.30 GHz would not lock.
+HALF_SPREAD = 0.02
 
-def fitted(setup, amplitude, label):
-    """Trim code and three-point fit at the amplitude; the fit is None where a point did not lock."""
+
+def fitted(setup, label):
+    """Trim code and Adler fit at the amplitude; the fit is None where fewer than three points locked."""
     if label == "300mv":
         found = lock.measure(setup)
         return found["code"], found["fit"]
-    code = divider.search(setup)["code"]
-    jobs = [lambda fin=fin, name=name: divider.locked_run(setup, f"fit_{label}_{name}", code, fin, amplitude)
-            for name, fin in lock.LOCKED.items()]
-    reports = [lock_report(waves, fin, setup.vdd) for (waves, _), fin in zip(divider.parallel(jobs), lock.LOCKED.values())]
-    points = [(fin, report.phase_deg) for report, fin in zip(reports, lock.LOCKED.values()) if report.locked]
+    result = divider.search(setup)
+    code, f0 = result["code"], result["frequency"][result["code"]]
+    fins = [4 * f0 * (1 + k * HALF_SPREAD) for k in (-1, 0, 1)]
+    jobs = [lambda fin=fin, k=k: divider.locked_run(setup, f"fit_{label}_{k}", code, fin, divider.SOURCE_PEAK / 2)
+            for k, fin in enumerate(fins)]
+    reports = [lock_report(waves, fin, setup.vdd) for (waves, _), fin in zip(divider.parallel(jobs), fins)]
+    points = [(fin, report.phase_deg) for report, fin in zip(reports, fins) if report.locked]
     return code, fit_three_point(points) if len(points) == 3 else None
+
+
+def corner_rows(corner, label, amplitude, out, core):
+    """Edge runs of one corner at one amplitude, as record rows."""
+    setup = local.setup(corner, Path(out) / f"{corner}_{label}", core)
+    code, fit = fitted(setup, label)
+    if fit is None:
+        return [[corner, label, "", "", "", "", "", "MISS: no fit, fewer than three points locked"]]
+    cases = [(edge, side, 4 * (fit.centre_hz + sign * (1 + offset) * fit.amplitude_hz))
+             for edge, sign in (("low", -1), ("high", 1)) for side, offset in (("inside", -MARGIN), ("outside", MARGIN))]
+    jobs = [lambda case=case: divider.locked_run(setup, f"edge_{case[0]}_{case[1]}", code, case[2], amplitude)
+            for case in cases]
+    rows = []
+    for (edge, side, fin), (waves, _) in zip(cases, divider.parallel(jobs)):
+        report = lock_report(waves, fin, setup.vdd)
+        expected = side == "inside"
+        rows.append([corner, label, str(code), f"{fit.halfwidth_pct:.3f}", edge, side, f"{fin / 1e9:.5f}",
+                     f"locked={int(report.locked)} expected={int(expected)}" + ("" if report.locked == expected else " MISS")])
+        print(",".join(rows[-1]), flush=True)
+    return rows
 
 
 def main():
@@ -34,35 +61,25 @@ def main():
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--record", default="runs/band_sweep.csv")
     parser.add_argument("--corners", nargs="*", default=list(local.corners()))
+    parser.add_argument("--core", help="netlist of ring_core to use in place of its schematic (the extracted layout)")
+    parser.add_argument("--workers", type=int, default=3, help="corners run at once")
     options = parser.parse_args()
 
-    rows = []
-    for corner in options.corners:
-        plans = [("300mv", divider.SOURCE_PEAK)] + [("150mv", divider.SOURCE_PEAK / 2)] * (corner == "tt")
-        for label, amplitude in plans:
-            setup = local.setup(corner, Path(options.out) / f"{corner}_{label}")
-            code, fit = fitted(setup, amplitude, label)
-            if fit is None:
-                rows.append([corner, label, "", "", "", "", "no fit: a point of 3.10, 3.20, 3.30 GHz did not lock"])
-                continue
-            cases = [(edge, side, 4 * (fit.centre_hz + sign * (1 + offset) * fit.amplitude_hz))
-                     for edge, sign in (("low", -1), ("high", 1)) for side, offset in (("inside", -MARGIN), ("outside", MARGIN))]
-            jobs = [lambda case=case: divider.locked_run(setup, f"edge_{case[0]}_{case[1]}", code, case[2], amplitude)
-                    for case in cases]
-            for (edge, side, fin), (waves, _) in zip(cases, divider.parallel(jobs)):
-                report = lock_report(waves, fin, setup.vdd)
-                expected = side == "inside"
-                rows.append([corner, label, f"{fit.halfwidth_pct:.3f}", edge, side, f"{fin / 1e9:.5f}",
-                             f"locked={int(report.locked)} expected={int(expected)}"
-                             + ("" if report.locked == expected else " MISS")])
-                print(",".join(rows[-1]), flush=True)
+    plans = [(corner, "300mv", divider.SOURCE_PEAK) for corner in options.corners]
+    plans += [("tt", "150mv", divider.SOURCE_PEAK / 2)] * ("tt" in options.corners)
+    with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
+        futures = [pool.submit(corner_rows, *plan, options.out, options.core) for plan in plans]
+        rows = [row for future in futures for row in future.result()]
 
+    core = f"ring_core from {options.core}" if options.core else "ring_core from its schematic"
     Path(options.record).parent.mkdir(parents=True, exist_ok=True)
     with open(options.record, "w", newline="") as stream:
-        stream.write("# Generated by `make sweep` (benches/sweep.py); schematic, every corner of the limits.\n")
+        stream.write(f"# Generated by `make sweep` (benches/sweep.py): every corner at 300 mV and tt at 150 mV, {core}.\n")
         writer = csv.writer(stream)
-        writer.writerow(["corner", "amplitude", "halfwidth_pct", "edge", "side", "fin_ghz", "result"])
+        writer.writerow(["corner", "amplitude", "trim_code", "fit_halfwidth_pct", "edge", "side", "fin_ghz", "result"])
         writer.writerows(rows)
+    misses = sum("MISS" in row[-1] for row in rows)
+    print(f"{len(rows) - misses} of {len(rows)} edge runs as expected; recorded in {options.record}")
 
 
 if __name__ == "__main__":
