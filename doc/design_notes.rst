@@ -102,8 +102,8 @@ keepers between the two rails latched. A gain stage with the ratio of the
 first inverter now sits before the keepers on both rails, and clk_out
 toggles rail to rail at every corner.
 
-11. Mismatch sample beyond the trim range (open)
-------------------------------------------------
+11. Mismatch sample beyond the trim range
+-----------------------------------------
 
 In the 10-sample mismatch run at ss_hot four samples were trimmed to the top
 code 63, and sample 4 reached only 774 MHz there, so it did not lock at
@@ -114,3 +114,157 @@ fix under study widens the trim range by lowering the DAC's base from 58 to
 at 800 MHz at tt and moves ss_hot to about code 56 and ff_cold to about code 4.
 The largest step at code 0 then rises to about 2% at ss_cold, which the
 model's trim_step_all row must show first.
+
+The second attempt cut the mismatch at its source (note 13) and lowered the
+base of the DAC to 42 units, so that every corner trims well inside the range.
+Its outcome, and the base of 44 units that followed, are in note 20.
+
+12. Injection strength spread threefold over the corners
+--------------------------------------------------------
+
+In the first cut the fitted half-width at 300 mV ran from 4.22%
+(ss_hot_low_rc) to 12.8% (ff_cold), and the fitted centre sat up to 5.2%
+below the test-mode f0. Operating points of the locked divider showed the
+half-width following the injector's transconductance over the tail current,
+which ran from 0.77 per volt (ss_hot) to 2.25 per volt (ff_cold). Three
+causes added up. A square-law injector has a transconductance that grows
+as the square root of its current and its mobility, while the tail current
+that gives 800 MHz is 1.8 times larger at ss_hot than at ff_cold. The
+replica (Vds 0.8 V) and the injector (Vds 1.5 to 1.8 V) had L=0.15, whose
+drain-induced barrier lowering doubled the injector's current over the
+replica's. At ff_cold the injector ran below threshold, where its
+rectification and its fundamental grow faster than the amplitude.
+
+The injector and its replica now have L=0.25 and the same 0.5 um finger,
+the replica carries a fifth of a tail, and its source sits on an NMOS in
+triode with its gate at vdd. That device's resistance goes as
+1/(beta (vdd - Vt)), so the injector's overdrive rises where the supply is
+low and the threshold high, which is where the mobility is low. In a bench
+of the bias network and one injector the fundamental of the injected
+current over the tail current then spread by 1.1 over the five corners,
+against 2.5 before. The lock bench on the schematic gave a fitted
+half-width of 6.02% to 6.58% and a centre 1.2% to 1.4% below the
+test-mode f0 at every corner.
+
+13. Mismatch of f0 set by the reference, not the tail mirror
+------------------------------------------------------------
+
+In 20 fixed-seed samples at ss_hot, code 32, the mean of the four tail
+currents had a sigma of 3.5%. Lengthening the tail mirror from L=0.5 to L=2
+at equal W/L moved it only to 3.4%. The beta multiplier's PMOS mirror
+(about 1.7% each), its resistor (1.5%), M1 (0.95%) and the reference unit
+XM6 (0.8%, of another length than the DAC units) set it. The multiplier now
+has K=16 in moderate inversion with lvt mirrors of 800 um2, a resistor of
+nine parallel strips and a reference unit made of twenty DAC units, which
+cut the sigma of the DAC current to 0.56% and that of the mean tail current
+to 1.21%, the rest being the DAC's diode against the tails.
+
+14. Tail mirror of two lengths
+------------------------------
+
+The tails went to L=1 for matching while the DAC's diode stayed at L=0.5.
+At equal W/L the longer tails carried so much more current that the search
+at tt ended at code 0 with f0 at 819 MHz. The diode now has the tails'
+length (W=12 L=1, a quarter of a tail), and note 20 later set its width
+to 11.7 um.
+
+15. Follower and DAC at the edge of saturation
+----------------------------------------------
+
+The follower's sink XM8 had 7 mV above Vdsat at ss_cold and lost vbp
+altogether at ss_hot_low_rc, and the DAC units had 17 to 79 mV at the slow
+corners. With a regular-Vt PMOS mirror the multiplier left M2 109 mV at
+slow, cold and low R. The mirror is now lvt, the units are W=2 L=8 behind
+lvt steering switches, and the follower M7 is lvt. The smallest margin of
+the bias and DAC sources is now 192 mV (M8, ss_hot_low_rc) over all codes.
+The injector-bias mirror (MD and MB0, regular-Vt PMOS) then left its NMOS
+MT only 108 mV at ss_cold, so the mirror is lvt too.
+
+16. Follower loop with little phase margin
+------------------------------------------
+
+With C1 at 1.8 pF against about 10 pF of DAC gates on vbp the follower
+loop had 33 to 40 degrees of phase margin. C1 is now four 30 um MIM squares
+(7.2 pF), which gives 66.6 to 72.1 degrees at the five corners.
+
+17. Start-up of the new reference
+---------------------------------
+
+The vbp-gated start-up device took 4.4 to 6.1 us to start the K=16
+multiplier. A sensed start-up replaced it: a weak pull-up charges a sense
+node that a copy of M1 pulls down once the loop carries current, and the
+start-up device follows the sense node. With the sense device at W=4, at
+fast, cold, 1.98 V and high R the pull-up's 0.96 uA held the sense node at
+0.68 V, the start-up device stayed on and the reference relaxed over about
+10 us. The sense device is now a copy of M1, and the reference starts in 1.3
+to 2.4 us at the five corners.
+
+18. Buffer delay read on the wrong edge
+---------------------------------------
+
+The lock bench took the next clk_out edge of either sense after each rising
+crossing of the ring, and at ss_cold, where the buffer's delay (788 ps) is
+longer than half an output period, it took the rising edge and printed
+169 ps. The five inverting stages from op0 to clk_out give a falling edge,
+and the measurement now takes that sense alone.
+
+19. Wiring of the drawn core slowed the ring by 31%
+---------------------------------------------------
+
+At tt and 126 uA tails the first extracted core ran at 554 MHz against
+802 MHz on the schematic. The outputs carried 24 to 28 fF of wiring each,
+8 fF of it between op and on of the same stage, which counts twice, and the
+tail nodes 56 fF, partly from the coupling capacitors' bottom plates. The
+load capacitors were removed, since the wiring takes their place, and the
+coupling capacitors' top plates now sit on the tail nodes.
+
+20. Trim range short at ss_cold with the drawn core
+---------------------------------------------------
+
+With the extracted core, a DAC base of 42 units and the DAC's diode at a
+quarter of a tail, the lock bench trimmed ss_cold to code 61, and f(63) was
+only 1.15% above 800 MHz, while ff_cold trimmed to code 5 with 7.9% of room
+below 800 MHz at code 0. The unit current of the beta multiplier goes as the
+inverse square of its resistor and falls at cold, so ss_cold, whose ring
+needs the most tail current (about 140 uA at 800 MHz), gets the least
+current a unit, and ff_cold, with its low resistor corner, the most.
+
+The second attempt narrowed the diode to W=11.3, which left 4.3% at
+ss_cold and 4.4% at ff_cold, but `make law CORNER=ss_cold` then gave a step
+of 2.007% from code 0 to code 1. There the ring runs at 410 MHz and f0
+rises as the tail current to the power 0.8. The third attempt, the design
+now, raises the base to 44 units and sets the diode to W=11.7. The law runs
+give steps of 1.92% (ss_cold) and 1.61% (ff_cold) from code 0 to code 1,
+and f(63) of 828 MHz at ss_cold and f(0) of 772 MHz at ff_cold, about 3.5%
+of room at both ends.
+
+In the mismatch run at ss_hot (second attempt) all ten samples locked at
+3.2 GHz, at codes 44 to 49, and the sigma of f0 at code 32 was 1.37%. Four
+sigma needs 5.5% of room, so the row trim_room stays unmet after three
+attempts. The mean tail current accounts for about half of that sigma
+(note 13), and the ring's own devices for the rest. Closing the row needs a
+unit current that follows the ring over temperature and the passive corners,
+or a ring with less mismatch, so that the span of a 6-bit DAC with steps
+under 2% covers the spread.
+
+21. Wider diode loads pulled the band centre
+--------------------------------------------
+
+Diode loads of W=14 raised the ring's speed at ss_cold, but the adler bench
+put the 300 mV centre 1.20% below the test-mode f0 at tt, against the 1% of
+centre_shift. The shift grows as the square of the injection, and its
+coefficient over the squared half-width rose from about 0.027 with W=10 to
+0.047 with W=14. A run with an ideal injector in place of the MOS injector
+showed the same shift, so it belongs to the ring's waveform, not to the
+injector. The loads are back at W=10.
+
+22. Tail nodes coupled in the drawn core
+----------------------------------------
+
+In the first tail array the columns of the four tails lay side by side,
+stages k and k + 2 among them, and the coupling between tail nodes slowed the
+extracted ring at ss_cold more than at tt. The tail columns now follow the
+order 0 3 2 1 1 2 3 0, so that tails k and k + 2 are never neighbours, with
+vss shields between the columns, and the capacitance between any two tail
+nodes is at most 0.41 fF. The ring_core bench at 126 uA then runs at
+715 MHz at ss_cold, 0.906 of its 789 MHz at tt.

@@ -117,8 +117,8 @@ was checked with the shortest run that shows it. The table gives the outcome.
      - Phase taken at clk_out counts the buffer delay td as Adler phase,
        360 f_in td, which changes by 360 x 0.2 GHz x td across the
        3.10 to 3.30 GHz points and biases the fitted width. The case held:
-       the lock bench measures td at 169 ps (ss_cold) to 485 ps (ss_hot),
-       which would add 12 to 35 degrees across the three points.
+       the lock bench measures td at 228 ps (ff_cold) to 788 ps (ss_cold),
+       which would add 16 to 57 degrees across the three points.
      - high
      - The output phase is taken from the ring's stage-0 differential
        crossings, inside the ring; clk_out serves only the division check
@@ -155,3 +155,105 @@ was checked with the shortest run that shows it. The table gives the outcome.
        150 mV, and records every result in runs/band_sweep.csv.
      - `make sweep`. Its results are not recorded yet, so the case stays
        open in signoff/pending (band_sweep).
+
+3. Review of the first cut
+--------------------------
+
+The first cut was read as netlists, decks and sign-off logs, and three of
+its findings were reproduced with short runs. The table gives each finding
+with its fix and the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input pulled the band centre 0.7% (ss_hot) to 5.2% (ff_cold)
+       below the test-mode f0, and the half-width spread from 4.42% to
+       12.8%. At ss_hot a part trimmed to code 58 (792.1 MHz) ran free at
+       3.30 GHz, and ss_hot_low_rc gave 4.22% with 3.43% of reach on the
+       high side.
+     - high
+     - The injector bias tracks the ring over the corners (design notes,
+       section 12): injector and replica at L=0.25 with the same finger,
+       the replica at a fifth of a tail, its source on a triode NMOS whose
+       gate is at vdd. The lock bench's fit takes every locked 300 mV
+       point, and its half-width is the reach from the part's own 4 f0 to
+       the nearer edge.
+     - Rows reach_low and reach_high (locked at 4 f0 (1 - 0.042) and
+       4 f0 (1 + 0.042)) and halfwidth at every corner. The lock bench
+       prints ring_ua_000mv, ring_ua_150mv and ring_ua_300mv, the ring
+       loads' supply current, in place of the tail source's own current.
+   * - 2
+     - ss_hot trimmed to code 60 and ff_cold to code 1, and four of ten
+       mismatch samples at ss_hot ended at code 63. The sigma of f0 near
+       3% came from the reference, not from the tail mirror.
+     - high
+     - The reference's mismatch was cut (design notes, section 13), the
+       tails and the DAC's diode went to L=1, the DAC's base fell from
+       58 to 44 units, and the mirror ratio shares the room between
+       ss_cold and ff_cold (section 20). The room is still short of four
+       sigma at both ends.
+     - Rows trim_room (room beyond 800 MHz at codes 0 and 63, at least 6%)
+       and f0_sigma (sigma over mean of f0 at code 32, at most 1.5%), so
+       that the room is at least four sigma. trim_room is unmet and stands
+       in signoff/pending. The lock bench prints f(0), f(63) and the room
+       at both ends. `make mc-ff-cold` records ten samples at ff_cold in
+       runs/lock_mc_ff_cold.csv.
+   * - 3
+     - At ss_cold the follower's sink had 7 mV above Vdsat and the DAC
+       units 79 mV, and at ss_hot_low_rc the follower lost vbp.
+     - high
+     - lvt mirror in the beta multiplier, lvt follower and steering
+       switches, DAC units of W=2 L=8, lvt injector-bias mirror (design
+       notes, section 15).
+     - Row sat_margin (at least 100 mV), from the lock bench's worst
+       Vds - Vdsat over the bias, DAC, tail and injector-bias sources in
+       the locked divider.
+   * - 4
+     - The test switch, an nfet with its gate at vdd, passed the 0.876 V
+       injector bias at ss_cold only after about 10 us.
+     - medium
+     - A transmission gate (MS1 with MS1P), and a replica current of a
+       fifth of a tail, so that the gates recharge quickly.
+     - The mode_switch bench at every corner (the whole divider trimmed by
+       its own search, test falling through its kit buffer with 3.2 GHz
+       applied), row mode_lock (at most 70 ns from the edge to lock).
+   * - 5
+     - The buffer-delay figure took the next clk_out edge of either sense,
+       so at ss_cold it printed 169 ps for 790 ps.
+     - medium
+     - The delay is taken to the falling edge alone, the sense of the five
+       inverting stages (design notes, section 18).
+     - Package tests with a delay longer than half a period and both
+       senses; the lock bench's buffer_delay_ps.
+   * - 6
+     - The DAC bench loaded the DAC with four W=32 tails at 0.4 V, a mirror
+       ratio of 4 where the circuit had 3, and left out the injector-bias
+       mirror.
+     - medium
+     - The DAC bench loads the DAC with ring_core and inject_bias
+       themselves, with the tails held at their running level (the
+       balanced level plus the offset that a short transient of the
+       running ring measures).
+     - The dac bench at every corner, rows dac_monotonic and
+       dac_monotonic_mc.
+   * - 7
+     - The stability of the vbp follower loop (XM6, XM5, XM7 and C1) was
+       not shown.
+     - medium
+     - C1 raised to 7.2 pF (design notes, section 16).
+     - The reference bench's follower_pm_deg from two AC current
+       injections at vbp and vshift, row follower_pm (at least 60 degrees)
+       at every corner.
+   * - 8
+     - The sweep that confirms the fitted edges was never recorded.
+     - medium
+     - `make sweep` runs at every corner, with the extracted core.
+     - runs/band_sweep.csv, generator named in its first line, misses
+       listed in it.
