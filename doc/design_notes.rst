@@ -71,7 +71,9 @@ At ss_cold the trim search chose code 50 for 800 MHz, but the settled ring ran
 at 777 MHz there. The start kick leaves the tail nodes 0.5 V above their
 running level, and the step couples through the injector capacitors into the
 drain loads, which take about 15 ns to recover. The search runs are now 32 ns
-long and every frequency is read after 18 ns.
+long and every frequency is read after 18 ns. With the extracted core f0
+is within 0.1% of its settled value 14 ns after the kick, so the runs are
+now 28 ns long and read after 14 ns.
 
 8. Outer Adler points past the real band edge
 ---------------------------------------------
@@ -225,9 +227,10 @@ With the extracted core, a DAC base of 42 units and the DAC's diode at a
 quarter of a tail, the lock bench trimmed ss_cold to code 61, and f(63) was
 only 1.15% above 800 MHz, while ff_cold trimmed to code 5 with 7.9% of room
 below 800 MHz at code 0. The unit current of the beta multiplier goes as the
-inverse square of its resistor and falls at cold, so ss_cold, whose ring
-needs the most tail current (about 140 uA at 800 MHz), gets the least
-current a unit, and ff_cold, with its low resistor corner, the most.
+inverse square of its resistor and falls at cold. In the reference bench it
+is 0.37 uA at ss_cold against 0.50 uA at tt and ff_cold, where the low
+resistor corner offsets the cold, so ss_cold, whose ring needs the most
+tail current (about 140 uA at 800 MHz), gets the least current a unit.
 
 The second attempt narrowed the diode to W=11.3, which left 4.3% at
 ss_cold and 4.4% at ff_cold, but `make law CORNER=ss_cold` then gave a step
@@ -238,14 +241,17 @@ give steps of 1.92% (ss_cold) and 1.61% (ff_cold) from code 0 to code 1,
 and f(63) of 828 MHz at ss_cold and f(0) of 772 MHz at ff_cold, about 3.5%
 of room at both ends.
 
-In the mismatch run at ss_hot (second attempt) all ten samples locked at
-3.2 GHz, at codes 44 to 49, and the sigma of f0 at code 32 was 1.37%. Four
-sigma needs 5.5% of room, so the row trim_room stays unmet after three
-attempts. The mean tail current accounts for about half of that sigma
-(note 13), and the ring's own devices for the rest. Closing the row needs a
-unit current that follows the ring over temperature and the passive corners,
-or a ring with less mismatch, so that the span of a 6-bit DAC with steps
-under 2% covers the spread.
+In the mismatch run of the sign-off at ss_hot all ten samples locked at
+3.2 GHz, at codes 38 to 43, and the sigma of f0 at code 32 was 1.07%. The
+record of `make mc-ff-cold` locked ten of ten at ff_cold, one sample at
+code 0. Four sigma needs 4.3% of room, and the row trim_room, which holds
+6% against the 1.5% bound of f0_sigma, stays unmet after three attempts.
+The mean tail current (sigma 1.21% in note 13, mostly the DAC's diode
+against the tails) gives about 0.8% of it through the exponent a, and the
+ring's own devices the rest. Closing the row needs a unit current
+that follows the ring over temperature and the passive corners, or a ring
+with less mismatch, so that the span of a 6-bit DAC with steps under 2%
+covers the spread.
 
 21. Wider diode loads pulled the band centre
 --------------------------------------------

@@ -153,8 +153,13 @@ was checked with the shortest run that shows it. The table gives the outcome.
      - `make sweep` runs transients at 0.9 and 1.1 of the fitted half-width
        about the fitted centre, at every corner at 300 mV and at tt at
        150 mV, and records every result in runs/band_sweep.csv.
-     - `make sweep`. Its results are not recorded yet, so the case stays
-       open in signoff/pending (band_sweep).
+     - `make sweep`, recorded in runs/band_sweep.csv with the extracted
+       core. 22 of its 24 edge runs went as the fit predicts. The inside
+       points of the lower edge at ss_hot and ff_cold did not lock, so
+       the lower edge lies inside the fit there, and the two misses are
+       listed in the record. The half-width row reads the upper edge,
+       the nearer one, whose inside point locked at all five corners,
+       and the row reach_low holds the lower side at 4.2%.
 
 3. Review of the first cut
 --------------------------
