@@ -6,16 +6,13 @@ import time
 
 import divider
 from klokvier import lock_time
+from lock import figure
 
 # The ring has settled by SETTLE_NS, as in the search. The run then holds the
 # 70 ns bound of the mode_lock row, one lock window of 40 ns and 10 ns margin.
 TEST_FALL_NS = divider.SETTLE_NS + 2
 AFTER_NS     = 120
 SAVED_NS     = divider.SETTLE_NS
-
-
-def figure(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}")
 
 
 def switch(setup, code):
