@@ -143,7 +143,7 @@ eight benches sharing the cores, is given below.
 | reference   | about 1 s      | one deck                                                  |
 | dac         | about 3 s      | one deck, 64 codes                                        |
 | lock        | 910 s          | 8 search, 1 zero-amplitude, 1 ring at 150 mV, 5 locked runs |
-| lock_mc     | about 250 s a sample | one deck a sample, at ss_hot (standalone run)       |
+| lock_mc     | about 250 s a sample | one deck a sample, at ss_hot (user time of `signoff sim` of lock_mc alone, 10 samples, with the earlier DAC base of 42 units) |
 | adler       | 1162 s         | 6 search, 1 zero-amplitude, 6 probes, 4 outer points      |
 | mode_switch | 338 s          | search, then one run through the mode switch              |
 
