@@ -14,9 +14,12 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := $(BUILD)/layout
 CORE     := $(BUILD)/extracted/ring_core.spice
 CONFIGS  := $(wildcard signoff/*.toml)
+RTL      := $(wildcard rtl/*.sv)
+MODEL_SV := model/klokvier_model.sv $(RTL)
+VERILATE := verilator --binary --timing -O2 -Wall -j 2 --no-sched-zero-delay --timescale 1ns/1fs -Ibenches
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all main law sweep mc-ff-cold netlist layout layout-png extract venv test unit signoff clean
+.PHONY: all main law sweep mc-ff-cold f0-table plots netlist layout layout-png extract model logic flow venv test unit signoff clean
 
 all: main
 
@@ -56,6 +59,26 @@ doc/plots/ring_core_layout.png: $(LAYOUT)/ring_core.gds layout/ring_core_png.py
 	klayout -zz -r layout/ring_core_png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
+# Real-number model and test logic, in Verilator
+# ------------------------------------------------------------------------------
+
+model: $(BUILD)/model/Vmodel_bench
+
+logic: $(BUILD)/logic/Vlogic_bench $(BUILD)/model/Vmodel_bench
+
+$(BUILD)/model/Vmodel_bench: $(MODEL_SV) benches/model_bench.sv benches/tester.svh
+	@mkdir -p $(BUILD)
+	$(VERILATE) --top-module model_bench -Mdir $(BUILD)/model -o Vmodel_bench $(MODEL_SV) benches/model_bench.sv > $(BUILD)/model.log
+
+$(BUILD)/logic/Vlogic_bench: $(MODEL_SV) benches/logic_bench.sv benches/tester.svh
+	@mkdir -p $(BUILD)
+	$(VERILATE) --top-module logic_bench -Mdir $(BUILD)/logic -o Vlogic_bench $(MODEL_SV) benches/logic_bench.sv > $(BUILD)/logic.log
+
+# Stock OpenROAD flow of the test logic at the slow and fast corners, in build/flow
+flow:
+	bash benches/flow.sh
+
+# ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------
 
@@ -88,6 +111,14 @@ sweep: netlist venv extract
 mc-ff-cold: netlist venv layout
 	$(PYTHON) benches/mc_record.py --corner ff_cold --samples 10 --out $(BUILD)/mc_ff_cold --record runs/lock_mc_ff_cold.csv
 
+# The model's f0 table at every corner, recorded in runs/f0_table.csv
+f0-table: netlist venv extract
+	$(PYTHON) benches/f0_record.py --out $(BUILD)/f0_table --record runs/f0_table.csv --core $(CORE)
+
+# Datasheet plots from the records in runs/
+plots: venv
+	$(PYTHON) benches/plots.py --sweep runs/band_sweep.csv --f0 runs/f0_table.csv --out doc/plots
+
 # Extracted ring core, as signoff simulates it
 extract: $(CORE)
 
@@ -104,7 +135,7 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests/unit
 
-signoff: netlist venv layout
+signoff: netlist venv layout model logic
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

@@ -6,7 +6,9 @@ import sys
 import time
 
 import divider
-from klokvier import KlokvierError, centre_shift_pct, fit_three_point, lock_report, width_ratio
+import model_params
+import model_runs
+from klokvier import KlokvierError, centre_shift_pct, fit_three_point, lock_report, width_ratio, write_parameters
 
 # Outer points at 0.85 of the predicted half-width keep the three-point fit
 # well conditioned. The prediction comes from probes at f0 and 2% either side,
@@ -15,13 +17,22 @@ OUTER = (0.85, 0.7, 0.55)
 PROBE = 0.02
 AMPLITUDES = {"300mv": divider.SOURCE_PEAK, "150mv": divider.SOURCE_PEAK / 2}
 
+# The centre probe at 300 mV is the run that the model is timed against
+SPEED_NS = 120
+PARAMETERS = "model_parameters.txt"
+
+
+def differential(amplitude):
+    """Peak differential source amplitude of a per-leg amplitude, the model's input."""
+    return 2 * amplitude
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def phase(setup, name, code, fin, amplitude):
-    waves, _ = divider.locked_run(setup, name, code, fin, amplitude)
+def phase(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS):
+    waves, _ = divider.locked_run(setup, name, code, fin, amplitude, stop_ns)
     report = lock_report(waves, fin, setup.vdd)
     if not report.locked:
         raise KlokvierError(f"{name} at {fin / 1e9:.4f} GHz is not locked: {'; '.join(report.faults)}")
@@ -51,13 +62,16 @@ def main():
     figure("trim_code", code)
 
     # Free-running f0 in mission mode at zero amplitude, the two-point centre
-    waves, _ = divider.locked_run(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, 40, 0)
-    f0 = divider.free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=divider.SETTLE_NS * 1e-9)
+    waves, _ = divider.locked_run(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, divider.SETTLED_NS,
+                                  divider.SETTLED_FROM_NS - 2)
+    f0 = divider.free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=divider.SETTLED_FROM_NS * 1e-9)
     figure("f0_mission_mhz", f0 / 1e6)
 
     # Prediction at each amplitude from three close probes
     probes = [(name, k, 4 * f0 * (1 + k * PROBE), amplitude) for name, amplitude in AMPLITUDES.items() for k in (0, -1, 1)]
-    found = divider.parallel([lambda p=p: phase(setup, f"probe_{p[0]}_{p[1] + 1}", code, p[2], p[3]) for p in probes])
+    found = divider.parallel([lambda p=p: phase(setup, f"probe_{p[0]}_{p[1] + 1}", code, p[2], p[3],
+                                                SPEED_NS if p[:2] == ("300mv", 0) else divider.LOCK_NS)
+                              for p in probes])
     centre_points = {}
     predicted = {}
     for (name, k, _, _), point in zip(probes, found):
@@ -83,7 +97,36 @@ def main():
     figure("width_ratio", width_ratio(fits["150mv"], fits["300mv"]))
     figure("centre_shift_pct", abs(centre_shift_pct(fits["150mv"], fits["300mv"])))
     figure("centre_shift_signed_pct", centre_shift_pct(fits["150mv"], fits["300mv"]))
+    model(setup, code, fits, probes[0][2])
     figure("cpu_s", divider.cpu_seconds(started))
+
+
+def model(setup, code, fits, speed_fin):
+    """The real-number model from block simulations and the 150 mV fit, judged at 300 mV."""
+    table = model_params.f0_table(setup)["table_hz"]
+    ek_hz_per_v = fits["150mv"].amplitude_hz / differential(AMPLITUDES["150mv"])
+    path = (setup.folder / PARAMETERS).resolve()
+    write_parameters(path, table, ek_hz_per_v, fits["150mv"].alpha_deg, (
+        f"klokvier_model parameters at {setup.corner}, written by benches/adler.py",
+        "f0 from the DAC sweep and ring transients, E k and alpha from the Adler fit at 150 mV"))
+    figure("model_ek_mhz_per_v", ek_hz_per_v / 1e6)
+    figure("model_f0_mhz", table[code] / 1e6)
+
+    # Lock width at 300 mV: the model's found by stepping its input frequency, the
+    # transistors' from the fit, whose edges runs/band_sweep.csv confirms at tt
+    low, high = model_runs.edges(setup, path, code, differential(AMPLITUDES["300mv"]))
+    fit = fits["300mv"]
+    width = fit.edge_high_hz - fit.edge_low_hz
+    figure("model_width_mhz", (high - low) / 1e6)
+    figure("width_300mv_mhz", width / 1e6)
+    figure("model_width_error_pct", 100 * abs((high - low) - width) / width)
+
+    # Speed against ngspice on the same 120 ns locked run
+    spice = setup.cpu["probe_300mv_1"]
+    seconds = model_runs.run_seconds(setup, path, code, speed_fin, differential(AMPLITUDES["300mv"]), SPEED_NS)
+    figure("ngspice_run_cpu_s", spice)
+    figure("model_run_cpu_s", seconds)
+    figure("model_speed_ratio", spice / seconds)
 
 
 if __name__ == "__main__":

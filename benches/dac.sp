@@ -79,6 +79,7 @@ set num_threads=1
 let itail = vector(64)
 let idac = vector(64)
 let isupply = vector(64)
+let vtail_level = vector(64)
 
 * Code 32: running and balanced tail levels
 alter vbit5 dc = 0
@@ -87,7 +88,7 @@ alter vbit3 dc = $&vdd_level
 alter vbit2 dc = $&vdd_level
 alter vbit1 dc = $&vdd_level
 alter vbit0 dc = $&vdd_level
-save v(xring.tail0) v(xring.tail1) v(xring.tail2) v(xring.tail3) v(op0) v(on0) i(vring) i(vmeas)
+save v(xring.tail0) v(xring.tail1) v(xring.tail2) v(xring.tail3) v(op0) v(on0) v(vtail) i(vring) i(vmeas)
 tran 10p 32n
 let tails = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4
 let swing = v(op0) - v(on0)
@@ -134,6 +135,7 @@ while code < 64
   let itail[code] = i(vring)/4
   let idac[code] = @m.xdac.xmdiode.msky130_fd_pr__nfet_01v8[id]
   let isupply[code] = i(vmeas)
+  let vtail_level[code] = v(vtail)
   alter rhold0 = 1e12
   alter rhold1 = 1e12
   alter rhold2 = 1e12
@@ -163,9 +165,11 @@ print idac32_ua
 print idac63_ua
 print power_uw
 
-* Mean tail current per code, for the model's f0 law
+* Mean tail current and vtail per code, for the model's f0 law
 let itail_ua = itail*1e6
 print itail_ua
+let vtail_v = vtail_level
+print vtail_v
 .endc
 
 .end

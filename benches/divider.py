@@ -20,7 +20,9 @@ TARGET_HZ = 800e6
 INPUT_HZ = 3.2e9
 SOURCE_PEAK = 0.15                 # each leg, antiphase, behind 50 ohm
 SEARCH_NS = 28
-SETTLE_NS = 14                     # f0 is within 0.1% of its settled value after the start kick
+SETTLE_NS = 14
+SETTLED_NS = 46
+SETTLED_FROM_NS = 30
 LOCK_NS = 80
 WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
 STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
@@ -45,6 +47,7 @@ class Setup:
     vdd: float
     corner: str = "tt"
     runs: list = field(default_factory=list)
+    cpu: dict = field(default_factory=dict)
 
     @classmethod
     def from_signoff(cls):
@@ -116,19 +119,26 @@ meas tran supply_a avg i(vdd) from={start_ns}n to={stop_ns}n
 """
 
 
-def simulate(setup, name, text):
+def simulate(setup, name, text, waveforms=True):
     """Run one deck in its own ngspice process; any failure raises."""
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     log = setup.folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
+
+    # The run's own CPU time comes from its wait status, so that runs in
+    # parallel threads are timed apart
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text()
     setup.runs.append(name)
-    if done.returncode != 0 or FAILURES.search(output):
+    setup.cpu[name] = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0 or FAILURES.search(output):
         found = FAILURES.search(output)
-        raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {done.returncode}'}), see {log}")
-    if not (setup.folder / f"{name}.dat").is_file():
+        raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {process.returncode}'}), see {log}")
+    if waveforms and not (setup.folder / f"{name}.dat").is_file():
         raise SimulationError(f"ngspice wrote no waveforms in {name}, see {log}")
     return output
 
@@ -150,6 +160,19 @@ def free_running(setup, code):
     simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
     return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLE_NS * 1e-9)
+
+
+def settled(setup, code):
+    """Test-mode f0 of a code read after vtail has settled, as the counter's 2.56 us gate reads it.
+
+    vtail recovers from the ring's start with a time constant of about 8 ns,
+    so the search's window from 14 ns reads f0 0.1 to 0.6% low, most at low
+    codes. Figures of the trimmed part take this later window instead.
+    """
+    name = f"settled_{code:02d}"
+    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SETTLED_NS, SETTLED_FROM_NS - 2))
+    waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
+    return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLED_FROM_NS * 1e-9)
 
 
 def search(setup):

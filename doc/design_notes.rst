@@ -274,3 +274,61 @@ order 0 3 2 1 1 2 3 0, so that tails k and k + 2 are never neighbours, with
 vss shields between the columns, and the capacitance between any two tail
 nodes is at most 0.41 fF. The ring_core bench at 126 uA then runs at
 715 MHz at ss_cold, 0.906 of its 789 MHz at tt.
+
+23. Search read the ring before vtail had settled
+-------------------------------------------------
+
+The model's f0 table, taken from the DAC sweep and settled ring runs, put
+code 0 at tt 0.58% above the whole divider's search reading. After the
+start kick the ring's tail nodes move to their running level, and vtail
+recovers from the disturbance with a time constant of about 8 ns, so the
+search window from 14 to 28 ns read f0 0.1 to 0.6% low, most at low codes.
+At ff_cold, code 2 read 795.9 MHz in the search window and 799.2 MHz from
+80 to 100 ns. The trimmed part's own f0 is the settled one, which the
+tester's 2.56 us gate reads. The search still decides on its short runs,
+and the lock bench now reads the trimmed code and both ends of the range
+again from 30 to 46 ns (within 0.03% of settled). The trim error, the
+reach runs, the half-width and the room are taken from those readings.
+
+24. Counter ended a later measurement with a stale count
+--------------------------------------------------------
+
+The first counter returned a one-bit tag for each measurement. With the
+ring stopped across two measurements the old tag matched again, and the
+second measurement ended with the first one's frozen partial count and no
+timeout. A start two to four reference cycles after another one was read
+while the counter was still running. Every start now clears the counter
+domain through its own reset synchroniser, the returned flag can only be
+raised by a gate that opened after that clear, and the gate opens eight
+reference cycles after start. The logic bench covers all three cases.
+
+25. Prescaler loop too slow at 1 GHz on the slow Liberty
+--------------------------------------------------------
+
+The Johnson loop holds two clock-to-Q delays, two setup times and the
+inverting step, and at ss_100C_1v60 with the 5% derate it has about 30 ps
+to spare in 2 ns. Reset flops (dfrtp, 0.72 ns clock-to-Q, 0.29 ns setup)
+left the inverting path at -62 ps. Plain flops with a synchronous reset in
+the inverting gate (nor2b) gave -33 ps, and a flop with an inverted output
+(dfxbp) with the reset on the other step gave -99 ps. The divided clock
+was then taken from the flop that launches the step without a gate, so
+that its load and the gate never slow the same step (-8.9 ps), and the
+clk_out root buffer was made strong enough for a sharp clock edge.
+
+26. Stage orientation in the drawn core
+---------------------------------------
+
+The four stages are one stage cell placed mirrored about the core's centre
+lines (orientations h, 0, v and 180), so that the four links meet at the
+centre at 22.4 um each. Every stage in one orientation needed links of
+about 40 um and slowed the ring by 31% at a fixed tail current (section 19).
+The mirrors leave the stages matched at the device level. A vertical mirror
+keeps every channel's direction and moves only the gate contacts. A
+horizontal mirror reverses the channel direction, but every active device
+of the stage is drawn in two-finger units with three alternating contacts
+(pair units, diode loads, tail units, injectors), which the mirror maps onto
+itself, and the
+only one-finger devices, the cross-coupled loads, are already drawn as
+mirror images of each other in every stage. Every stage therefore holds the
+same devices in the same orientations, and its wiring is the mirror image
+of the others', of equal length.

@@ -33,8 +33,8 @@ The findings of the first review are listed in the table below.
        units under the 63 trim units), and a search that ends railed is
        reported.
      - lock bench: trim_code, f_code00_mhz, f_code63_mhz, search_railed at
-       every corner. The model_trim bench is not built yet (model). The
-       mismatch run still rails at ss_hot (trim_mismatch, pending).
+       every corner. model_trim bench: the model's f0 table over all 64
+       codes (trim_step_all) at every corner.
    * - 2
      - A square-law injector in parallel with the tail raises the tail DC by
        2 to 6% at 300 mV, which moves the band centre 1 to 5% with amplitude
@@ -81,8 +81,9 @@ The findings of the first review are listed in the table below.
      - high
      - clk_out constrained at 1 GHz, the counter on the divided clock,
        ref_clk at 100 MHz, the prescaler placed on one clock buffer.
-     - Not built yet (prescaler, counter and flow): flow_setup and flow_hold
-       stand in signoff/pending.
+     - flow bench: flow_setup, flow_hold and prescaler_slack_ns. The loop
+       misses the slow corner by 3 ps (flow_setup in signoff/pending, design
+       notes section 25).
    * - 8
      - 740 ns of transient in one deck took 10 to 27 CPU minutes, over the
        5 minute cap, and the whole CI reached 210 CPU minutes.
@@ -96,7 +97,8 @@ The findings of the first review are listed in the table below.
      - medium
      - start clears done, done rises on a toggle returned for this
        measurement, and a timeout ends a measurement with a zero count.
-     - Not built yet (counter): logic_bench stands in signoff/pending.
+     - logic bench (logic_bench): back-to-back and restarted measurements,
+       a stopped clock, and the whole search.
 
 2. Second review
 ----------------
@@ -130,11 +132,11 @@ was checked with the shortest run that shows it. The table gives the outcome.
        is timed, when f0 at code 32 is high, and a prescaler that misses
        setup divides by 6 and misleads the search.
      - high
-     - Not built yet (prescaler and counter). The rule is entered with the
-       part in signoff/pending: the logic is timed at the highest frequency
-       the search visits, which the lock bench prints at every corner as
-       search_fmax_mhz.
-     - lock bench search_fmax_mhz; flow_setup when the logic is built.
+     - clk_out is timed at 1 GHz at the slow Liberty corner and at 1.15 GHz
+       at the fast one, above the highest frequency that the search visits
+       at the matching transistor corners.
+     - flow bench at both periods; rows search_fmax_slow and
+       search_fmax_fast on the lock bench's search_fmax_mhz.
    * - 3
      - A mismatch deck that calls reset after alterparam can draw new
        mismatch at every step, so the locked ring is not the trimmed one.

@@ -16,6 +16,16 @@ from .lock import (
     phase_series,
     wrap_phase,
 )
+from .model_table import (
+    FrequencyLaw,
+    ModelTableError,
+    frequency_law,
+    parameter_table,
+    printed_vector,
+    read_parameters,
+    step_extremes,
+    write_parameters,
+)
 from .plot import plot
 from .timing import CLK_EDGE, LockTime, buffer_delay, lock_time
 from .waveforms import Waveforms, read_waveforms
@@ -24,10 +34,12 @@ __all__ = [
     "AdlerFit",
     "CLK_EDGE",
     "FitError",
+    "FrequencyLaw",
     "KlokvierError",
     "LockReport",
     "LockTime",
     "MeasurementError",
+    "ModelTableError",
     "NotLockedError",
     "WaveformError",
     "Waveforms",
@@ -38,14 +50,20 @@ __all__ = [
     "fit_three_point",
     "fit_two_point",
     "free_running_frequency",
+    "frequency_law",
     "lock_report",
     "lock_time",
     "mean_frequency",
     "mean_phase",
+    "parameter_table",
     "phase_series",
     "plot",
+    "printed_vector",
+    "read_parameters",
     "read_waveforms",
     "rising_crossings",
+    "step_extremes",
     "width_ratio",
     "wrap_phase",
+    "write_parameters",
 ]
