@@ -28,6 +28,9 @@ reports=$work/reports/sky130hd/klokvier/base
 # The fast corner's period reaches the SDC only in its own timing run
 unset CLK_OUT_PERIOD_NS
 
+# Yosys's abc can hang with a long TMPDIR where TERM is unset, as in CI
+export TMPDIR=/tmp
+
 rm -rf "$work"
 mkdir -p "$work"
 start=$SECONDS
