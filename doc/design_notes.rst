@@ -119,7 +119,8 @@ model's trim_step_all row must show first.
 
 The second attempt cut the mismatch at its source (note 13) and lowered the
 base of the DAC to 42 units, so that every corner trims well inside the range.
-Its outcome, and the base of 44 units that followed, are in note 20.
+Its outcome, and the bases of 44 and 48 units that followed, are in notes 20
+and 27.
 
 12. Injection strength spread threefold over the corners
 --------------------------------------------------------
@@ -235,11 +236,11 @@ tail current (about 140 uA at 800 MHz), gets the least current a unit.
 The second attempt narrowed the diode to W=11.3, which left 4.3% at
 ss_cold and 4.4% at ff_cold, but `make law CORNER=ss_cold` then gave a step
 of 2.007% from code 0 to code 1. There the ring runs at 410 MHz and f0
-rises as the tail current to the power 0.8. The third attempt, the design
-now, raises the base to 44 units and sets the diode to W=11.7. The law runs
-give steps of 1.92% (ss_cold) and 1.61% (ff_cold) from code 0 to code 1,
-and f(63) of 828 MHz at ss_cold and f(0) of 772 MHz at ff_cold, about 3.5%
-of room at both ends.
+rises as the tail current to the power 0.8. The third attempt raised the
+base to 44 units and set the diode to W=11.7. The law runs gave steps of
+1.92% (ss_cold) and 1.61% (ff_cold) from code 0 to code 1, and f(63) of
+828 MHz at ss_cold and f(0) of 772 MHz at ff_cold, about 3.5% of room at
+both ends. Read settled, that step was 2.13%, which section 27 mends.
 
 In the mismatch run of the sign-off at ss_hot all ten samples locked at
 3.2 GHz, at codes 38 to 43, and the sigma of f0 at code 32 was 1.07%. The
@@ -332,3 +333,18 @@ only one-finger devices, the cross-coupled loads, are already drawn as
 mirror images of each other in every stage. Every stage therefore holds the
 same devices in the same orientations, and its wiring is the mirror image
 of the others', of equal length.
+
+27. Trim step over 2% at ss_cold, read settled
+----------------------------------------------
+
+The model's f0 table, from settled block runs, put the step from code 0 to
+code 1 at ss_cold at 2.13%, and codes 1 to 3 above 2% too, where the law
+runs of section 20 had read 1.92% from unsettled search windows (section
+23). At ss_cold and 430 MHz the ring's f0 rises nearly in proportion to the
+tail current, so that step is close to the DAC's own step of one unit in
+44. The DAC's base was raised to 48 units, which makes the first step one
+unit in 48, and the diode was widened to W=12.55 (a ratio of 3.82) to keep
+the range centred. The model table then gives a largest step of 1.94% at
+ss_cold, and the room beyond 800 MHz falls to 1.7% at ff_cold (code 0) and
+2.0% at ss_cold (code 63), because the span of the DAC in current falls
+from 107/44 to 111/48.

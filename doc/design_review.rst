@@ -29,7 +29,7 @@ The findings of the first review are listed in the table below.
        nominal and 1.36 to 1.51 below it, so a slow corner rails at code 63
        and misses the trim error by 6 to 9%.
      - high
-     - The nominal code sits near 22 from the measured f0 law (base of 58
+     - The nominal code sits near 21 from the measured f0 law (base of 48
        units under the 63 trim units), and a search that ends railed is
        reported.
      - lock bench: trim_code, f_code00_mhz, f_code63_mhz, search_railed at
@@ -203,7 +203,7 @@ with its fix and the row or run that now covers it.
      - high
      - The reference's mismatch was cut (design notes, section 13), the
        tails and the DAC's diode went to L=1, the DAC's base fell from
-       58 to 44 units, and the mirror ratio shares the room between
+       58 to 48 units, and the mirror ratio shares the room between
        ss_cold and ff_cold (section 20). The room is still short of four
        sigma at both ends.
      - Rows trim_room (room beyond 800 MHz at codes 0 and 63, at least 6%)
