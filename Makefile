@@ -115,8 +115,9 @@ mc-ff-cold: netlist venv layout
 f0-table: netlist venv extract
 	$(PYTHON) benches/f0_record.py --out $(BUILD)/f0_table --record runs/f0_table.csv --core $(CORE)
 
-# Datasheet plots from the records in runs/
-plots: venv
+# Datasheet plots: the band and f0 from the records in runs/, the locked
+# waveform from the main run, and the layout
+plots: venv main layout-png
 	$(PYTHON) benches/plots.py --sweep runs/band_sweep.csv --f0 runs/f0_table.csv --out doc/plots
 
 # Extracted ring core, as signoff simulates it

@@ -62,9 +62,9 @@ def main():
     figure("trim_code", code)
 
     # Free-running f0 in mission mode at zero amplitude, the two-point centre
-    waves, _ = divider.locked_run(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, divider.SETTLED_NS,
-                                  divider.SETTLED_FROM_NS - 2)
-    f0 = divider.free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=divider.SETTLED_FROM_NS * 1e-9)
+    waves, _ = divider.locked_run(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0, divider.SEARCH_NS,
+                                  divider.SETTLE_NS - 2)
+    f0 = divider.free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=divider.SETTLE_NS * 1e-9)
     figure("f0_mission_mhz", f0 / 1e6)
 
     # Prediction at each amplitude from three close probes

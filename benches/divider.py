@@ -19,10 +19,8 @@ TOP = ROOT / "spice" / "klokvier.spice"
 TARGET_HZ = 800e6
 INPUT_HZ = 3.2e9
 SOURCE_PEAK = 0.15                 # each leg, antiphase, behind 50 ohm
-SEARCH_NS = 28
-SETTLE_NS = 14
-SETTLED_NS = 46
-SETTLED_FROM_NS = 30
+SEARCH_NS = 46
+SETTLE_NS = 30                     # vtail recovers from the start kick in about 8 ns; f0 is then within 0.03%
 LOCK_NS = 80
 WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
 STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
@@ -160,19 +158,6 @@ def free_running(setup, code):
     simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
     return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLE_NS * 1e-9)
-
-
-def settled(setup, code):
-    """Test-mode f0 of a code read after vtail has settled, as the counter's 2.56 us gate reads it.
-
-    vtail recovers from the ring's start with a time constant of about 8 ns,
-    so the search's window from 14 ns reads f0 0.1 to 0.6% low, most at low
-    codes. Figures of the trimmed part take this later window instead.
-    """
-    name = f"settled_{code:02d}"
-    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SETTLED_NS, SETTLED_FROM_NS - 2))
-    waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
-    return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLED_FROM_NS * 1e-9)
 
 
 def search(setup):

@@ -74,22 +74,23 @@ def measure(setup):
     result = divider.search(setup)
     code, frequency = result["code"], result["frequency"]
     figure("trim_code", code)
-    figure("f0_search_mhz", frequency[code] / 1e6)
     figure("search_railed", int(result["railed"]))
     if result["step_pct"] is not None:
         figure("trim_step_pct", result["step_pct"])
     figure("search_fmax_mhz", max(frequency.values()) / 1e6)
 
-    # The trimmed code and both ends of the range, read settled
-    codes = list(dict.fromkeys((code, 0, 63)))
-    found = dict(zip(codes, divider.parallel([lambda c=c: divider.settled(setup, c) for c in codes])))
-    f0 = found[code]
+    f0 = frequency[code]
     figure("f0_test_mhz", f0 / 1e6)
     figure("trim_error_pct", 100 * abs(f0 - divider.TARGET_HZ) / divider.TARGET_HZ)
-    figure("f_code00_mhz", found[0] / 1e6)
-    figure("f_code63_mhz", found[63] / 1e6)
-    room_low = 100 * (1 - found[0] / divider.TARGET_HZ)
-    room_high = 100 * (found[63] / divider.TARGET_HZ - 1)
+
+    # Ends of the trim range, and the room they leave beyond 800 MHz
+    ends = {end: frequency[end] for end in (0, 63) if end in frequency}
+    missing = [end for end in (0, 63) if end not in ends]
+    ends |= dict(zip(missing, divider.parallel([lambda end=end: divider.free_running(setup, end) for end in missing])))
+    figure("f_code00_mhz", ends[0] / 1e6)
+    figure("f_code63_mhz", ends[63] / 1e6)
+    room_low = 100 * (1 - ends[0] / divider.TARGET_HZ)
+    room_high = 100 * (ends[63] / divider.TARGET_HZ - 1)
     figure("room_low_pct", room_low)
     figure("room_high_pct", room_high)
     figure("room_pct", min(room_low, room_high))
@@ -97,7 +98,7 @@ def measure(setup):
     # Mission mode: zero and half amplitude, three locked frequencies, and the reach from 4 f0
     fins = LOCKED | {"reach_low": 4 * f0 * (1 - REACH), "reach_high": 4 * f0 * (1 + REACH)}
     jobs = {"mission_0mv": lambda: mission(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0,
-                                           divider.SETTLED_NS, divider.SETTLED_FROM_NS - 2),
+                                           divider.SEARCH_NS, divider.SETTLE_NS - 2),
             "ring_150mv": lambda: mission(setup, "ring_150mv", code, divider.INPUT_HZ, divider.SOURCE_PEAK / 2, 40, 20)}
     jobs |= {f"lock_{name}": (lambda fin=fin, name=name: mission(setup, f"lock_{name}", code, fin, divider.SOURCE_PEAK,
                                                                  margins=name == "3g20"))
@@ -105,7 +106,7 @@ def measure(setup):
     runs = dict(zip(jobs, divider.parallel(jobs.values())))
 
     free = runs["mission_0mv"]["waves"]
-    f0_mission = divider.free_running_frequency(free.time, free["clk"], setup.vdd / 2, after=divider.SETTLED_FROM_NS * 1e-9)
+    f0_mission = divider.free_running_frequency(free.time, free["clk"], setup.vdd / 2, after=divider.SETTLE_NS * 1e-9)
     figure("f0_mission_mhz", f0_mission / 1e6)
 
     points = []

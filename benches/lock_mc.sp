@@ -37,8 +37,8 @@ xdut  vdd 0 inp inn test trim5 trim4 trim3 trim2 trim1 trim0 clk_out klokvier
 xload 0 clk_out 0 0 vddl vddl q_load sky130_fd_sc_hd__dfxtp_1
 cwire clk_out 0 20f
 
-* Start the ring away from its balanced point. The tail and injector-drain levels
-* then settle within 0.1% by 14 ns, so every frequency is read after 14 ns.
+* Start the ring away from its balanced point. vtail recovers from the kick with
+* a time constant of about 8 ns, so every frequency is read after 30 ns.
 .ic v(xdut.op0)={0.9 * vdd} v(xdut.on0)={0.5 * vdd}
 
 .control
@@ -70,10 +70,10 @@ while $bit gt 0.5
   alter vt3 dc = $vsup * (floor($trial / 8) - 2 * floor($trial / 16))
   alter vt4 dc = $vsup * (floor($trial / 16) - 2 * floor($trial / 32))
   alter vt5 dc = $vsup * floor($trial / 32)
-  tran 10p 28n
+  tran 10p 46n
   let clk = v(clk_out) - $vsup / 2
-  meas tran t_first when clk=0 rise=1 td=14n
-  meas tran t_last when clk=0 rise=7 td=14n
+  meas tran t_first when clk=0 rise=1 td=30n
+  meas tran t_last when clk=0 rise=7 td=30n
   let f_trial = 6 / (t_last - t_first)
   echo search code $trial f0 $&f_trial
   if $bit eq 32
@@ -97,10 +97,10 @@ if $code eq 0
   alter vt3 dc = 0
   alter vt4 dc = 0
   alter vt5 dc = 0
-  tran 10p 28n
+  tran 10p 46n
   let clk = v(clk_out) - $vsup / 2
-  meas tran t_first when clk=0 rise=1 td=14n
-  meas tran t_last when clk=0 rise=7 td=14n
+  meas tran t_first when clk=0 rise=1 td=30n
+  meas tran t_last when clk=0 rise=7 td=30n
   let f_zero = 6 / (t_last - t_first)
   set f_kept = "$&f_zero"
 end
@@ -124,10 +124,10 @@ alter vt2 dc = $vsup * (floor($chosen / 4) - 2 * floor($chosen / 8))
 alter vt3 dc = $vsup * (floor($chosen / 8) - 2 * floor($chosen / 16))
 alter vt4 dc = $vsup * (floor($chosen / 16) - 2 * floor($chosen / 32))
 alter vt5 dc = $vsup * floor($chosen / 32)
-tran 10p 28n
+tran 10p 46n
 let clk = v(clk_out) - $vsup / 2
-meas tran t_first when clk=0 rise=1 td=14n
-meas tran t_last when clk=0 rise=7 td=14n
+meas tran t_first when clk=0 rise=1 td=30n
+meas tran t_last when clk=0 rise=7 td=30n
 let f_repeat = 6 / (t_last - t_first)
 let trim_code = $chosen
 let repeat_shift_pct = 100 * abs(f_repeat - $f_chosen) / $f_chosen

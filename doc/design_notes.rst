@@ -285,11 +285,11 @@ start kick the ring's tail nodes move to their running level, and vtail
 recovers from the disturbance with a time constant of about 8 ns, so the
 search window from 14 to 28 ns read f0 0.1 to 0.6% low, most at low codes.
 At ff_cold, code 2 read 795.9 MHz in the search window and 799.2 MHz from
-80 to 100 ns. The trimmed part's own f0 is the settled one, which the
-tester's 2.56 us gate reads. The search still decides on its short runs,
-and the lock bench now reads the trimmed code and both ends of the range
-again from 30 to 46 ns (within 0.03% of settled). The trim error, the
-reach runs, the half-width and the room are taken from those readings.
+80 to 100 ns, and the search chose code 2 (807.7 MHz settled, a 0.96%
+error) over code 1 (796.9 MHz). The trimmed part's own f0 is the settled
+one, which the tester's 2.56 us gate reads. Every search run, in the
+benches and in the mismatch deck, now lasts 46 ns and reads f0 from 30 ns,
+within 0.03% of its settled value, and ff_cold trims to code 1.
 
 24. Counter ended a later measurement with a stale count
 --------------------------------------------------------
