@@ -11,7 +11,7 @@ module logic_bench;
     localparam int  RETURN_CYCLES  = 3;         // two synchroniser flops and the compare
     localparam real GATE_NS        = 2560.0;
     localparam real TARGET_HZ      = 800.0e6;
-    localparam real SEARCH_FMAX_HZ = 1113.0e6;  // highest clk_out of the search, fast corner
+    localparam real SEARCH_FMAX_HZ = 1113.0e6;  // above the highest clk_out of the search, fast corner
     localparam real ONE_GHZ        = 1.0e9;
     localparam real REF_OFFSET_NS  = 1.234567;  // keeps ref_clk edges off the model's grid
     localparam real GUARD_NS       = 1.0e7;

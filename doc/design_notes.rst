@@ -53,7 +53,7 @@ grow where the PMOS devices are weak. The cross-coupled devices are now 0.2 of
 the diode loads, which gives a small swing and a delay set by the load's gm,
 and the spread at a fixed code fell to about -32% to +25%. The remaining
 spread follows the resistor and MIM corners, and the trim range covers it with
-little margin (see the README).
+little margin (see the datasheet, section 4).
 
 6. Injection too strong after the load change
 ---------------------------------------------
@@ -314,7 +314,8 @@ the inverting gate (nor2b) gave -33 ps, and a flop with an inverted output
 (dfxbp) with the reset on the other step gave -99 ps. The divided clock
 was then taken from the flop that launches the step without a gate, so
 that its load and the gate never slow the same step (-8.9 ps), and the
-clk_out root buffer was made strong enough for a sharp clock edge.
+clk_out root buffer was made strong enough for a sharp clock edge (-3 ps).
+The row stays open in signoff/pending.
 
 26. Stage orientation in the drawn core
 ---------------------------------------

@@ -90,7 +90,7 @@ The findings of the first review are listed in the table below.
      - medium
      - Locked runs of 120 ns and search runs of 15 ns, each locked run in its
        own process, the first locked run timed before the budgets were set.
-     - The CPU time of each bench, recorded in the README.
+     - The CPU time of each bench, given in the datasheet, section 4.
    * - 9
      - done stays high with the previous count after start, and a stopped
        ring hangs the search.

@@ -1,0 +1,628 @@
+.. ==============================================================================
+.. datasheet.rst   Klokvier divide-by-4 injection-locked clock divider
+.. ==============================================================================
+
+Klokvier datasheet
+==================
+
+1. Description
+--------------
+
+Klokvier divides a 3.2 GHz differential clock by four on SKY130 and
+delivers a locked 800 MHz rail-to-rail clock. A four-stage differential CML
+ring free-runs near 800 MHz. Each stage's tail node takes the input through
+a common-source injector whose drain is AC-coupled to the tail by a MIM
+capacitor and loaded by its own poly resistor, so no injector DC reaches
+the ring. Stages 0 and 2 take the positive input and stages 1 and 3 the
+negative one, so every switching event of every stage sees the fourth
+harmonic at the same phase. The band grows linearly with the input
+amplitude and stays centred on four times the free-running frequency f0.
+
+A 6-bit binary-weighted PMOS current DAC, fed by a beta-multiplier
+reference, sets the tail current and so f0. In the test mode (test high)
+the injectors are off, and a tester trims f0 to 800 MHz through an on-chip
+two-flop Johnson prescaler and a frequency counter against a 100 MHz
+reference, which centres the locking band. The ring core with its
+injectors is drawn in Magic. A real-number model in SystemVerilog takes its
+parameters from block simulations and runs the tester's search and the lock
+band in Verilator.
+
+The blocks are connected as shown below.
+
+::
+
+  inp, inn ───────────────► inject_bias ◄─────────── test
+                            (input MIMs, gate resistors, test switch)
+                                  │ g0..g3
+  bias_ref ──vbp──► trim_dac ──vtail──► ring_core ──► out_buffer ──► clk_out
+  (beta multiplier)    ▲                (4 stages,    (stage 0, dummy     │
+                   trim[5:0]             4 injectors)  inputs on 1 to 3)  │
+                                                                          ▼
+  ref_clk, rst_n, start ──────────────► test_logic: prescaler ÷4 ──► freq_counter
+                                                   └──► count[11:0], done, timeout
+
+The analog blocks are xschem leaf cells in cells/, joined by the top level
+spice/klokvier.spice with the estimated wire loads between them. The test
+logic is synthesisable SystemVerilog in rtl/, the model is
+model/klokvier_model.sv, and the drawn core is layout/ring_core.tcl.
+
+2. Ports
+--------
+
+The analog IP has the following ports.
+
+========== ========= =========================================================
+Port       Direction Description
+========== ========= =========================================================
+vdd, vss   supply    1.62 to 1.98 V
+inp, inn   input     3.2 GHz sine, AC-coupled on chip, 50 ohm source each leg
+trim[5:0]  input     DAC code, CMOS levels, binary, a higher code is faster
+test       input     high: injection off, for the trim search
+clk_out    output    800 MHz rail-to-rail clock, one flip-flop clock pin load
+========== ========= =========================================================
+
+The test logic (sky130_fd_sc_hd, top module test_logic) has the following
+ports. Every input but clk_out belongs to the ref_clk domain.
+
+=========== ========= ========================================================
+Port        Direction Description
+=========== ========= ========================================================
+clk_out     input     the divider's output
+ref_clk     input     100 MHz test reference
+rst_n       input     asynchronous reset, active low
+start       input     a rising edge starts a measurement and clears done
+count[11:0] output    clk_out / 4 edges in a gate of 256 ref_clk cycles
+done        output    the measurement has ended, count is valid
+timeout     output    the measurement ended without the counter's return
+=========== ========= ========================================================
+
+3. Operating conditions
+-----------------------
+
+The IP is specified and simulated under the conditions below.
+
+======================= =====================================================
+Quantity                Condition
+======================= =====================================================
+Supply                  1.62 to 1.98 V
+Junction temperature    -40 to 85 C
+Input                   differential sine from 50 ohm per leg, 300 mV peak
+                        differential at the source (150 mV each leg, in
+                        antiphase), AC-coupled on chip
+Output load             CLK pin of sky130_fd_sc_hd__dfxtp_1 and 20 fF of wire
+Trim and test pins      driven by sky130_fd_sc_hd__buf_1 in every bench
+Test reference          100 MHz
+======================= =====================================================
+
+Every transistor figure is taken at the five corners below, each with the
+kit's own resistor and capacitor corner.
+
+============== ======= ====== ====== ============ ======================================
+Corner         Process Supply Temp.  Passives     Stands for
+============== ======= ====== ====== ============ ======================================
+tt             tt      1.80 V 27 C   typical      typical part
+ss_hot         ss      1.62 V 85 C   high         lowest f0
+ss_hot_low_rc  ss      1.62 V 85 C   low          weakest injection
+ss_cold        ss      1.62 V -40 C  high         least headroom
+ff_cold        ff      1.98 V -40 C  low          highest f0
+============== ======= ====== ====== ============ ======================================
+
+4. Electrical characteristics
+-----------------------------
+
+Every figure below comes from the sign-off run of `make test` by .ci/run in
+a clean clone of commit 8bcc375 (26.6 minutes on 8 cores, klokvier ending
+SIGNOFF OPEN with every failure on signoff/pending, ring_core ending SIGNOFF
+PASS), written "sign-off" below. "Extracted core" means the whole divider
+with the ring core extracted from its layout (capacitance only) and the
+other four blocks as schematics with estimated wire loads. Where a figure
+holds at every corner the worst corner is named.
+
+The rows of the specification are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 18 12 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Figure, worst corner
+     - From
+     - Run
+   * - function_tt
+     - Locks at 3.20 GHz after trim, tt
+     - locks
+     - locked
+     - extracted core
+     - sign-off, lock
+   * - function
+     - Locks at 3.20 GHz after trim
+     - locks
+     - locked at every corner
+     - extracted core
+     - sign-off, lock
+   * - lock_3g10
+     - Locks at 3.10 GHz after trim
+     - locks
+     - locked at every corner
+     - extracted core
+     - sign-off, lock
+   * - lock_3g30
+     - Locks at 3.30 GHz after trim
+     - locks
+     - locked at every corner
+     - extracted core
+     - sign-off, lock
+   * - halfwidth
+     - Lock half-width at 300 mV, from the part's own 4 f0 to the nearer
+       fitted edge
+     - at least 4.2%
+     - 4.26% (ss_hot_low_rc)
+     - extracted core
+     - sign-off, lock
+   * - trim_error
+     - f0 error after the six-step search
+     - at most 1%
+     - 0.39% (ff_cold)
+     - extracted core
+     - sign-off, lock
+   * - trim_step
+     - Trim step at the trimmed code
+     - at most 2%
+     - 1.35% (ff_cold)
+     - extracted core
+     - sign-off, lock
+   * - duty
+     - Output duty cycle, locked
+     - 45 to 55%
+     - 50.11 to 50.91% (ss_hot)
+     - extracted core
+     - sign-off, lock
+   * - power
+     - Locked power, tt
+     - at most 5.5 mW
+     - 2.11 mW
+     - extracted core
+     - sign-off, lock
+   * - trim_mismatch
+     - Every mismatch sample locks at 3.20 GHz after trim, 10 samples at
+       ss_hot
+     - every sample
+     - 10 of 10 (codes 40 to 45)
+     - extracted core
+     - sign-off, lock_mc
+   * - width_ratio
+     - Width at 150 mV over width at 300 mV, tt
+     - 0.4 to 0.6
+     - 0.513
+     - extracted core
+     - sign-off, adler
+   * - centre_shift
+     - Band centre shift from 300 mV to 150 mV, tt
+     - under 1%
+     - 0.64%
+     - extracted core
+     - sign-off, adler
+   * - dac_monotonic
+     - Smallest DAC code step
+     - at least 0.1 LSB
+     - 0.972 LSB (ss_hot_low_rc)
+     - schematic
+     - sign-off, dac
+   * - dac_monotonic_mc
+     - Smallest DAC code step, 10 samples at tt
+     - at least 0.1 LSB
+     - 0.842 LSB
+     - schematic
+     - sign-off, dac
+   * - startup
+     - Reference start-up after the supply ramp
+     - at most 5 us
+     - 2.37 us (ss_cold)
+     - schematic
+     - sign-off, reference
+   * - reference_loop
+     - Reference positive-feedback loop gain
+     - at most 0.9
+     - 0.414 (ss_hot_low_rc)
+     - schematic
+     - sign-off, reference
+   * - model_width
+     - Model's 300 mV lock width against the transistors', tt
+     - within 15%
+     - 2.74% (360.1 against 350.5 MHz)
+     - model and extracted core
+     - sign-off, adler
+   * - model_trim
+     - Search on the model against the search on the transistors
+     - within 1 code
+     - 0 codes at every corner
+     - model and extracted core
+     - sign-off, model_trim
+   * - trim_step_all
+     - Largest step of the model's f0 table over all 63 transitions
+     - at most 2%
+     - 1.94% (ss_cold, code 0 to 1)
+     - model
+     - sign-off, model_trim
+   * - logic_bench
+     - Failures of the self-checking logic bench
+     - 0
+     - 0
+     - RTL and model
+     - sign-off, logic
+   * - logic_reset
+     - Unknown outputs after reset, Icarus
+     - 0
+     - 0
+     - RTL
+     - sign-off, logic
+   * - flow_setup
+     - Worst setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - -0.003 ns (slow), unmet
+     - routed netlist
+     - sign-off, flow
+   * - flow_hold
+     - Worst hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.086 ns (fast)
+     - routed netlist
+     - sign-off, flow
+   * - flow_routed
+     - Routing violations
+     - 0
+     - 0
+     - routed netlist
+     - sign-off, flow
+   * - band_3g00
+     - Predicted lower band edge (stretch)
+     - at most 3.0 GHz
+     - 2.997 GHz (ss_hot_low_rc)
+     - extracted core
+     - sign-off, lock
+   * - band_3g40
+     - Predicted upper band edge (stretch)
+     - at least 3.4 GHz
+     - 3.330 GHz (ff_cold), missed
+     - extracted core
+     - sign-off, lock
+
+The project's own rows, in the same run, guard what the rows above rely on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 18 12 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Figure, worst corner
+     - From
+     - Run
+   * - reach_low
+     - Locks at 4 f0 (1 - 0.042) after trim
+     - locks
+     - locked at every corner
+     - extracted core
+     - sign-off, lock
+   * - reach_high
+     - Locks at 4 f0 (1 + 0.042) after trim
+     - locks
+     - locked at every corner
+     - extracted core
+     - sign-off, lock
+   * - trim_room
+     - Room beyond 800 MHz at codes 0 and 63
+     - at least 6%
+     - 1.74% (ff_cold), unmet
+     - extracted core
+     - sign-off, lock
+   * - f0_sigma
+     - Mismatch sigma over mean of f0 at code 32, ss_hot
+     - at most 1.5%
+     - 0.99%
+     - extracted core
+     - sign-off, lock_mc
+   * - repeat_shift
+     - f0 of the trimmed code measured twice in one sample
+     - at most 0.05%
+     - 6e-5%
+     - extracted core
+     - sign-off, lock_mc
+   * - sat_margin
+     - Smallest Vds above Vdsat of the bias, DAC and tail sources
+     - at least 100 mV
+     - 147 mV (ss_cold)
+     - extracted core
+     - sign-off, lock
+   * - mode_lock
+     - Lock time after test falls, trimmed, 300 mV
+     - at most 70 ns
+     - 30.8 ns (ss_cold)
+     - extracted core
+     - sign-off, mode_switch
+   * - follower_pm
+     - Phase margin of the follower loop on vbp
+     - at least 60 deg
+     - 65.9 deg (ff_cold)
+     - schematic
+     - sign-off, reference
+   * - search_fmax_slow
+     - Highest clk_out of the search, tt and ss corners
+     - at most 1000 MHz
+     - 935 MHz (ss_hot_low_rc)
+     - extracted core
+     - sign-off, lock
+   * - search_fmax_fast
+     - Highest clk_out of the search, ff_cold
+     - at most 1150 MHz
+     - 1104 MHz
+     - extracted core
+     - sign-off, lock
+   * - swing
+     - Drawn core's free-running differential swing (ring_core)
+     - half the schematic's
+     - met at every corner
+     - extracted core alone
+     - sign-off, ring_core
+
+The lock bench prints the figures below at every corner in the same run.
+The half-width is the reach from the part's own 4 f0 to the nearer edge,
+and the fitted half-width is counted about the fitted centre. The ring
+current is the supply current of the ring's loads, locked at 0, 150 and
+300 mV.
+
+============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
+Corner        Code f0       f(0)   f(63)   Half-width Fitted Centre     Ring current   Tail   Margin Buffer Search
+============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
+tt            21   799.6    622.9  1107.3  4.43%      5.57%  790.9      264.1 to 264.3 0.581  341    338 ps 886
+ss_hot        43   801.6    513.3  911.5   4.45%      5.59%  792.9      332.2 to 332.5 0.342  234    474 ps 831
+ss_hot_low_rc 14   798.8    677.4  1106.4  4.26%      5.29%  791.0      326.8 to 327.1 0.348  192    461 ps 935
+ss_cold       59   799.8    434.2  815.7   5.81%      7.24%  789.1      280.1 to 280.4 0.178  147    683 ps 804
+ff_cold       1    796.9    786.1  1368.6  4.47%      5.93%  785.9      195.3 to 195.5 0.811  419    221 ps 1104
+============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
+
+f0 is the test-mode f0 of the trimmed code, and the search maximum the
+highest clk_out that the search visits. Frequencies are in MHz, the ring
+current in uA, the lowest tail-node voltage in V and the smallest
+saturation margin in mV. The ring current moves by about 0.1% from 0 to
+300 mV, so the injectors put no DC into the ring. The test-mode f0 lies 1.0
+to 1.4% above the fitted mission-mode centre, and the half-width budget
+counts that offset from the part's own f0.
+
+The CPU time of each bench at tt in the same run, with the benches
+sharing the cores, is given below.
+
+=========== ============== ===============================================================
+Bench       CPU time at tt Runs
+=========== ============== ===============================================================
+reference   not printed    one deck
+dac         not printed    one deck, 64 codes
+lock        592 s          search, 1 zero-amplitude, 1 ring at 150 mV, 5 locked runs
+lock_mc     not printed    search in the deck, then one locked run, one deck a sample
+adler       665 s          search, 1 zero-amplitude, 6 probes, 4 outer points, model
+model_trim  196 s          search, DAC sweep, 5 ring runs, model search
+mode_switch 218 s          search, then one run through the mode switch
+logic       under 1 s      logic bench, reset test, model timing
+flow        152 s          stock flow on 2 cores, timing at both corners
+=========== ============== ===============================================================
+
+The model runs the 120 ns locked run of the adler bench (the centre probe
+at 4 f0, 3.191 GHz, at 300 mV and code 21) in 84 us of CPU, against 65.2 s for ngspice on the
+extracted core in the same run, a speed ratio of 7.8e5. A 2.56 us gate of
+the counter takes the model 1.2 ms.
+
+5. Trim procedure
+-----------------
+
+The tester trims f0 in the test mode through the counter. The ring runs
+free, the counter counts clk_out / 4 over a gate of 256 ref_clk cycles
+(2.56 us), and the count is
+
+    count = f0 x 2.56 us / 4 = f0 x 0.64 us,
+
+so 800 MHz reads 512, one count is 0.2% of f0, and the synchroniser adds
+at most one count. The steps are:
+
+1. Hold test high and rst_n low with ref_clk running, then release rst_n
+   and wait a few ref_clk cycles, after the reference and the ring have
+   started.
+2. Set trim to 32. For each bit from bit 5 down to bit 0, set that bit in
+   the trial code, give start a rising edge and wait for done. If timeout
+   is high, the ring did not run and the part is rejected. If count is
+   above 512, f0 is above 800 MHz and the bit is cleared again.
+3. The six measurements bracket 800 MHz between two adjacent codes. Keep
+   the code whose count is nearer 512. If the bracket ends at code 0 or 63
+   without a measurement of that code, measure it once more.
+4. Set test low. The injector gates return to their bias and the divider
+   locks within the mode_lock figure of section 4.
+
+A measurement takes 8 ref_clk cycles to arm, the 256-cycle gate, and at
+least three cycles for the counter's return, about 2.67 us. start clears
+done at once, and done rises only on the return of the measurement that
+start began, so a count is never stale. If the return has not come 512
+ref_clk cycles after the gate closed, the measurement ends with count 0,
+done and timeout high. A start during a measurement restarts it.
+
+6. Test logic
+-------------
+
+The prescaler is a two-flop Johnson counter clocked by clk_out. Its
+divided clock is taken from a flop (johnson_0) through a kit clock buffer,
+on which the counter's clock is defined. Reset flops are too slow for the
+Johnson loop at 1 GHz on the slow Liberty, so the prescaler's reset is
+synchronous, in the gate of its inverting step. Every state of a two-flop
+Johnson counter lies on its cycle, so the reset only fixes the phase and
+its release is not timed.
+
+The counter's gate crosses into the divided clock through a two-flop
+synchroniser. Each start clears the counter's domain through its own reset
+synchroniser, and the counter returns a flag only for a gate that it saw
+open after that clear. The count is read in the ref_clk domain as held
+data, two cycles after the flag has crossed back.
+
+The logic goes through the kit's stock OpenROAD flow for sky130hd
+(flow/config.mk) with the constraints of flow/constraint.sdc. The settings
+that matter are listed below.
+
+===================== =======================================================
+Setting               Value
+===================== =======================================================
+Die, core             100 x 100 um, core 5 to 95 um, about 40% utilised
+Corners               ss_100C_1v60 (slow), ff_n40C_1v95 (fast)
+Derate                5%, late 1.05 and early 0.95, in the SDC
+clk_out               1 GHz at both corners in the flow; at the fast corner
+                      also 1.15 GHz, above the 1104 MHz that the search
+                      visits at ff_cold
+Divided clock         clk_out / 4, generated on the buffer after the prescaler
+ref_clk               100 MHz
+Crossings             5 ns maximum delay between ref_clk and the clk_out
+                      domains, hold cut
+Prescaler clock       one clkbuf_16 for every clk_out register
+Parasitics            the flow's OpenRCX extraction, one corner at a time
+===================== =======================================================
+
+The flow bench (benches/flow.sh) times the routed design with each Liberty
+corner loaded alone.
+
+The routed timing of the sign-off run is given below.
+
+======================== ============== ==============
+Figure                   ss_100C_1v60   ff_n40C_1v95
+======================== ============== ==============
+clk_out period           1.000 ns       0.870 ns
+Worst setup slack        -0.003 ns      0.573 ns
+Prescaler inverting path -0.003 ns      0.573 ns
+Worst hold slack         0.175 ns       0.086 ns
+======================== ============== ==============
+
+The detailed router leaves no violation. The Johnson loop holds two
+clock-to-Q delays, two setup times and the inverting gate, and at the slow corner with the derate it has about 30 ps
+to spare in two periods. The inverting path misses by 3 ps, so flow_setup
+stays open (section 9). The divided clock's paths have 0.36 ns of slack and
+ref_clk's more than 4 ns.
+
+7. Real-number model
+--------------------
+
+model/klokvier_model.sv is a real-number SystemVerilog module with the IP's
+ports. The input is a frequency and an amplitude (inp_freq_hz and
+inp_amplitude_v, the source's peak differential amplitude), not a waveform,
+and the supplies are implied by the corner of its parameter file. It follows
+Adler's equation for a divide-by-4 in output frequency,
+
+    f_out = f0(trim) + E k A sin(phi - alpha),
+    dphi/dt = 2 pi (f_in - 4 f_out),
+
+where phi is the input phase less four times the output phase and A the
+input amplitude. The model takes one midpoint step of this equation per
+output half-period and toggles clk_out, so lock, pulling and beating
+follow. With test high the injection term is dropped and the model runs at
+f0 of its code. An extra input, restart, holds the model and starts it
+afresh for the benches.
+
+The parameters are read at time zero from the file named by
++model_parameters=FILE. It holds one key and one value a line, in this
+order: ek_hz_per_v (E k in output hertz per volt of A), alpha_deg, and
+f0_hz_00 to f0_hz_63. Comment lines may stand above the first key, and any
+missing, extra, misplaced or garbled line stops the model.
+
+The benches write the file from block simulations at their own corner. f0
+of every code joins a DC sweep of the DAC over the 64 codes, loaded with
+the ring core and inject_bias at their running tail level, with short
+free-running transients of the ring and buffer at the vtail of codes 0,
+16, 32, 48 and 63. The law of f0 against tail current from the transients
+is interpolated in logarithms and applied to the sweep's tail current of
+every code. E k and alpha come from the adler bench's fit at 150 mV, and
+the model is judged at 300 mV, so the comparison tests the linear regime
+that the model assumes.
+
+The model bench is built by `make model` (build/model/Vmodel_bench) and
+runs in one of three modes:
+
+======================================================= ===================================================
+Command                                                 Does
+======================================================= ===================================================
+``Vmodel_bench +mode=search +model_parameters=F``       the tester's search through the prescaler and counter
+``Vmodel_bench +mode=width +model_parameters=F``        the lock band edges at a code, found by stepping f_in
+``+code=N +amplitude=0.3``
+``Vmodel_bench +mode=run +model_parameters=F +code=N``  a locked run, repeated, for timing against ngspice
+``+freq=3.2e9 +amplitude=0.3 +stop_ns=120 +repeat=K``
+======================================================= ===================================================
+
+The width mode takes a frequency as locked as the project's measurement
+does: after 2000 output cycles, the mean output frequency over the last 32
+cycles equals f_in/4 within 0.05% and the phase moves less than 10 degrees.
+Its edges agree with the analytic 4 (f0 +- E k A) within 0.015%.
+
+8. Plots
+--------
+
+The plots below are drawn by `make plots`, which runs the main run and the
+layout picture and draws the others from the records in runs/. Each names
+its run.
+
+.. figure:: plots/band_amplitude.png
+
+   Lock band against the source amplitude at tt. The lines join the Adler
+   fits at 150 and 300 mV; the points are the transients of the recorded
+   edge sweep, 10% of the fitted half-width inside (o, locked) and outside
+   (x, not locked) each edge (runs/band_sweep.csv, `make sweep`).
+
+.. figure:: plots/f0_code.png
+
+   Test-mode f0 against the trim code at every corner, the model's table from
+   the block simulations (runs/f0_table.csv, `make f0-table`).
+
+.. figure:: plots/locked_tt.png
+
+   The last 5 ns of the locked run at 3.20 GHz and 300 mV at tt: the input,
+   the ring's stage-0 differential and clk_out (`make main`, build/main).
+
+.. figure:: plots/ring_core_layout.png
+
+   The drawn ring core, 60.6 by 51.4 um (`make layout-png`).
+
+9. Open items and limitations
+-----------------------------
+
+Two rows stand in signoff/pending, which CI prints, each after its
+recorded attempts (design notes, sections 20, 25 and 27).
+
+* flow_setup: the prescaler's inverting path misses 1 GHz at ss_100C_1v60
+  with the 5% derate by 3 ps. Reset flops, a flop with an inverted output,
+  and the synchronous reset on either step gave -62, -99 and -33 ps; the
+  choice of the flop that drives the divided clock and a strong clk_out
+  buffer gave -8.9 and -3 ps.
+* trim_room (a project row): the room beyond 800 MHz at the ends of the
+  trim range is 1.74% at ff_cold (code 0) and 1.96% at ss_cold (code 63),
+  against 6%, four times the 1.5% bound of f0_sigma. At ss_cold f0 rises
+  nearly in proportion to the tail current, so a base of fewer than 48
+  units breaks the 2% step of trim_step_all there, and a 6-bit DAC with
+  steps under 2% cannot span more with this ring. A part whose mismatch
+  moves f0 by more than about 1.7% at those two corners trims to the end of
+  the range with a larger error.
+
+Two records too long for CI were made with this design. The edge sweep
+(runs/band_sweep.csv, `make sweep`) ran as expected in 22 of its 24 runs.
+Its two listed misses are the inside points of the lower edge at ss_hot and
+ff_cold, which did not lock, so the lower edge lies inside the sine fit
+there, and the confirmed reach of section 4 stands in for it. The mismatch
+record at ff_cold (runs/lock_mc_ff_cold.csv, `make mc-ff-cold`) locked
+10 of 10 samples at 3.2 GHz, at codes 0 to 4, with a largest trim error of
+0.95% (sample 6, at code 0).
+
+The stretch row band_3g40 is missed: the upper band edge is 3.330 GHz at
+ff_cold, against 3.4 GHz. band_3g00 is met at every corner.
+
+The following are not covered. Jitter and phase noise are not
+characterised. Within a stage of the drawn core the two tap columns are
+17.05 and 15.45 um long and the four tail routes 11.2 to 15.8 um, which
+`make layout` prints; every stage is the same cell, so the four stages
+carry the same lengths. The model holds no supply or temperature of its
+own (its parameter file is one corner), does not model a stopped ring, and
+centres its band on the test-mode f0 of the code, 1.0 to 1.4% above the
+transistors' mission-mode centre, so it is compared with the transistors
+on the width of the band and on the search, not on the centre.
