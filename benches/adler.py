@@ -9,6 +9,7 @@ import divider
 import model_params
 import model_runs
 from klokvier import KlokvierError, centre_shift_pct, fit_three_point, lock_report, width_ratio, write_parameters
+from lock import figure
 
 # Outer points at 0.85 of the predicted half-width keep the three-point fit
 # well conditioned. The prediction comes from probes at f0 and 2% either side,
@@ -25,10 +26,6 @@ PARAMETERS = "model_parameters.txt"
 def differential(amplitude):
     """Peak differential source amplitude of a per-leg amplitude, the model's input."""
     return 2 * amplitude
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def phase(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS):

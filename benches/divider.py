@@ -117,25 +117,30 @@ meas tran supply_a avg i(vdd) from={start_ns}n to={stop_ns}n
 """
 
 
+def timed(command, folder, log):
+    """Run a command with its output in log; returns its exit code and its own CPU seconds.
+
+    The CPU time comes from the process's wait status, so that runs in
+    parallel threads are timed apart.
+    """
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def simulate(setup, name, text, waveforms=True):
     """Run one deck in its own ngspice process; any failure raises."""
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     log = setup.folder / f"{name}.log"
 
-    # The run's own CPU time comes from its wait status, so that runs in
-    # parallel threads are timed apart
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    returncode, setup.cpu[name] = timed(["ngspice", "-b", str(path)], setup.folder, log)
     output = log.read_text()
     setup.runs.append(name)
-    setup.cpu[name] = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0 or FAILURES.search(output):
+    if returncode != 0 or FAILURES.search(output):
         found = FAILURES.search(output)
-        raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {process.returncode}'}), see {log}")
+        raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {returncode}'}), see {log}")
     if waveforms and not (setup.folder / f"{name}.dat").is_file():
         raise SimulationError(f"ngspice wrote no waveforms in {name}, see {log}")
     return output

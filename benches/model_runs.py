@@ -2,9 +2,7 @@
 # model_runs.py   Runs of the real-number model's Verilator bench
 # ==============================================================================
 
-import os
 import re
-import subprocess
 
 import divider
 
@@ -17,14 +15,10 @@ def run(setup, name, arguments):
     if not MODEL_BENCH.is_file():
         raise divider.SimulationError(f"no model bench at {MODEL_BENCH}, run make model")
     log = setup.folder / f"{name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen([str(MODEL_BENCH), *arguments], cwd=divider.ROOT, stdout=stream,
-                                   stderr=subprocess.STDOUT, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-    output = log.read_text()
-    if os.waitstatus_to_exitcode(status) != 0:
+    returncode, seconds = divider.timed([str(MODEL_BENCH), *arguments], divider.ROOT, log)
+    if returncode != 0:
         raise divider.SimulationError(f"model bench failed in {name}, see {log}")
-    return output, usage.ru_utime + usage.ru_stime
+    return log.read_text(), seconds
 
 
 def value(output, name, kind=float):

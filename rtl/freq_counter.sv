@@ -84,8 +84,8 @@ module freq_counter #(
                         end else
                             cycles <= cycles + 1'b1;
 
-                    // The count is still while the toggle crosses back, so it
-                    // is taken as held data
+                    // The count is still while the returned flag crosses
+                    // back, so it is taken as held data
                     WAIT:
                         if (returned) begin
                             state <= IDLE;
