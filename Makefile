@@ -3,6 +3,14 @@
 # ==============================================================================
 
 SHELL    := /bin/bash
+
+# The kit's default place, as in .ci/run
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+ifeq ($(wildcard $(PDK_ROOT)/sky130A)$(filter clean,$(MAKECMDGOALS)),)
+$(error no sky130A kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds sky130A)
+endif
+
 BUILD    := build
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python
@@ -19,7 +27,7 @@ MODEL_SV := model/klokvier_model.sv $(RTL)
 VERILATE := verilator --binary --timing -O2 -Wall -j 2 --no-sched-zero-delay --timescale 1ns/1fs -Ibenches
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all main law sweep mc-ff-cold f0-table plots netlist layout layout-png extract model logic flow venv test unit signoff clean
+.PHONY: all main law sweep mc-ss-cold mc-ff-hot f0-table plots netlist layout layout-png extract model logic flow venv test unit signoff clean
 
 all: main
 
@@ -106,10 +114,13 @@ law: netlist venv extract
 sweep: netlist venv extract
 	$(PYTHON) benches/sweep.py --out $(BUILD)/sweep --record runs/band_sweep.csv --core $(CORE)
 
-# Ten mismatch samples of lock_mc at ff_cold, recorded in runs/lock_mc_ff_cold.csv.
-# Too long for CI.
-mc-ff-cold: netlist venv layout
-	$(PYTHON) benches/mc_record.py --corner ff_cold --samples 10 --out $(BUILD)/mc_ff_cold --record runs/lock_mc_ff_cold.csv
+# Ten mismatch samples of lock_mc at ss_cold and at ff_hot, the two ends of
+# the trim range, recorded in runs/. Too long for CI.
+mc-ss-cold: netlist venv layout
+	$(PYTHON) benches/mc_record.py --corner ss_cold --samples 10 --out $(BUILD)/mc_ss_cold --record runs/lock_mc_ss_cold.csv
+
+mc-ff-hot: netlist venv layout
+	$(PYTHON) benches/mc_record.py --corner ff_hot --samples 10 --out $(BUILD)/mc_ff_hot --record runs/lock_mc_ff_hot.csv
 
 # The model's f0 table at every corner, recorded in runs/f0_table.csv
 f0-table: netlist venv extract

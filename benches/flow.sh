@@ -77,7 +77,7 @@ corner_timing() {
 }
 
 corner_timing slow sky130_fd_sc_hd__ss_100C_1v60 1.0
-corner_timing fast sky130_fd_sc_hd__ff_n40C_1v95 0.8696
+corner_timing fast sky130_fd_sc_hd__ff_100C_1v95 0.8696
 elapsed=$((SECONDS - start))
 
 value() {

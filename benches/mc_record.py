@@ -35,10 +35,10 @@ def figures(log):
 
 def main():
     parser = argparse.ArgumentParser(description="Run lock_mc with mismatch at one corner and record every sample.")
-    parser.add_argument("--corner", default="ff_cold")
+    parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--samples", type=int, default=10)
-    parser.add_argument("--out", default="build/mc_ff_cold")
-    parser.add_argument("--record", default="runs/lock_mc_ff_cold.csv")
+    parser.add_argument("--out", default="build/mc_ss_cold")
+    parser.add_argument("--record", default="runs/lock_mc_ss_cold.csv")
     options = parser.parse_args()
 
     command = ["signoff", "sim", "signoff/klokvier.toml", "lock_mc", "--corner", options.corner,

@@ -28,10 +28,10 @@ export ADDER_MAP_FILE        :=
 # Corners
 # ------------------------------------------------------------------------------
 
-# The fast Liberty is the kit's nearest to ff_cold (1.98 V, -40 C)
+# The fast Liberty is the kit's nearest to ff_hot (1.98 V, 85 C)
 export CORNERS                = slow fast
 export SLOW_LIB_FILES         = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES         = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_LIB_FILES         = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement

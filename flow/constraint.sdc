@@ -10,7 +10,7 @@ current_design test_logic
 
 # The flow times clk_out at 1 GHz at both corners, since it loads them in one
 # session. The fast corner is judged again on its own at 1.15 GHz, the highest
-# frequency that the trim search visits at ff_cold, through CLK_OUT_PERIOD_NS.
+# frequency that the trim search visits at ff_hot, through CLK_OUT_PERIOD_NS.
 set clk_out_period 1.0
 if {[info exists ::env(CLK_OUT_PERIOD_NS)]} {
     set clk_out_period $::env(CLK_OUT_PERIOD_NS)
