@@ -113,6 +113,34 @@ else
   print follower_pm_deg
   print follower_fc_mhz
 end
+
+* Unit current at -40, 27 and 85 C, each from its own supply ramp. A DC
+* temperature sweep of this deck gave ratios 4% away from these runs, so it
+* is not used. Vectors stay in their own plot, so each current is carried as
+* a string.
+set temp = -40
+tran 10n 12u
+meas tran unit_m40 avg i(vunit) from=11u to=12u
+let unit = abs(unit_m40)
+set unit_cold = "$&unit"
+set temp = 27
+tran 10n 12u
+meas tran unit_p27 avg i(vunit) from=11u to=12u
+let unit = abs(unit_p27)
+set unit_room = "$&unit"
+set temp = 85
+tran 10n 12u
+meas tran unit_p85 avg i(vunit) from=11u to=12u
+let unit = abs(unit_p85)
+set unit_hot = "$&unit"
+if $unit_room < 0.1u or $unit_cold < 0.1u or $unit_hot < 0.1u
+  echo "reference not started in a temperature run: $unit_cold, $unit_room and $unit_hot A"
+else
+  let unit_cold_ratio = $unit_cold/$unit_room
+  let unit_hot_ratio = $unit_hot/$unit_room
+  print unit_cold_ratio
+  print unit_hot_ratio
+end
 .endc
 
 .end

@@ -35,178 +35,183 @@ C {lab_pin.sym} 620 -130 0 1 {name=l14 sel=true lab=vloop}
 C {lab_pin.sym} 620 -70 0 1 {name=l15 sel=true lab=vdegen}
 C {lab_pin.sym} 620 -100 0 1 {name=l16 sel=true lab=vss}
 T {K = 16: sixteen times M1, less offset gain than K = 4} 660 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 150 0 0 {name=R1_0 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 120 0 1 {name=l17 sel=true lab=vdegen}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 150 0 0 {name=R1_0 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 120 0 1 {name=l17 sel=true lab=vres}
 C {lab_pin.sym} 600 180 0 1 {name=l18 sel=true lab=vss}
 C {lab_pin.sym} 580 150 0 0 {name=l19 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 660 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 150 0 0 {name=R1_1 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 120 0 1 {name=l20 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 660 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 150 0 0 {name=R1_1 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 120 0 1 {name=l20 sel=true lab=vres}
 C {lab_pin.sym} 900 180 0 1 {name=l21 sel=true lab=vss}
 C {lab_pin.sym} 880 150 0 0 {name=l22 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 960 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 150 0 0 {name=R1_2 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 120 0 1 {name=l23 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 960 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 150 0 0 {name=R1_2 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 120 0 1 {name=l23 sel=true lab=vres}
 C {lab_pin.sym} 1200 180 0 1 {name=l24 sel=true lab=vss}
 C {lab_pin.sym} 1180 150 0 0 {name=l25 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 1260 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 150 0 0 {name=R1_3 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 120 0 1 {name=l26 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 1260 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 150 0 0 {name=R1_3 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 120 0 1 {name=l26 sel=true lab=vres}
 C {lab_pin.sym} 1500 180 0 1 {name=l27 sel=true lab=vss}
 C {lab_pin.sym} 1480 150 0 0 {name=l28 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 1560 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 150 0 0 {name=R1_4 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 120 0 1 {name=l29 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 1560 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 150 0 0 {name=R1_4 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 120 0 1 {name=l29 sel=true lab=vres}
 C {lab_pin.sym} 1800 180 0 1 {name=l30 sel=true lab=vss}
 C {lab_pin.sym} 1780 150 0 0 {name=l31 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 1860 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 150 0 0 {name=R1_5 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 120 0 1 {name=l32 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 1860 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 150 0 0 {name=R1_5 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 120 0 1 {name=l32 sel=true lab=vres}
 C {lab_pin.sym} 2100 180 0 1 {name=l33 sel=true lab=vss}
 C {lab_pin.sym} 2080 150 0 0 {name=l34 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 2160 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 150 0 0 {name=R1_6 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 120 0 1 {name=l35 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 2160 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 150 0 0 {name=R1_6 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 120 0 1 {name=l35 sel=true lab=vres}
 C {lab_pin.sym} 2400 180 0 1 {name=l36 sel=true lab=vss}
 C {lab_pin.sym} 2380 150 0 0 {name=l37 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 2460 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 150 0 0 {name=R1_7 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 120 0 1 {name=l38 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 2460 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 150 0 0 {name=R1_7 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 120 0 1 {name=l38 sel=true lab=vres}
 C {lab_pin.sym} 2700 180 0 1 {name=l39 sel=true lab=vss}
 C {lab_pin.sym} 2680 150 0 0 {name=l40 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 2760 140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 150 0 0 {name=R1_8 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 120 0 1 {name=l41 sel=true lab=vdegen}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 2760 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 150 0 0 {name=R1_8 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 120 0 1 {name=l41 sel=true lab=vres}
 C {lab_pin.sym} 3000 180 0 1 {name=l42 sel=true lab=vss}
 C {lab_pin.sym} 2980 150 0 0 {name=l43 sel=true lab=vss}
-T {nine strips in parallel: 12.2 kOhm, 353 um2 of poly} 3060 140 0 0 0.16 0.16 {}
+T {nine strips in parallel: 7.0 kOhm, 55% of the degeneration, keeps the unit's fall at -40 C} 3060 140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_generic_nd.sym} 3300 150 0 0 {name=R2 W=2 L=97 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 120 0 1 {name=l156 sel=true lab=vdegen}
+C {lab_pin.sym} 3300 180 0 1 {name=l157 sel=true lab=vres}
+C {lab_pin.sym} 3280 150 0 0 {name=l158 sel=true lab=vss}
+T {n-diffusion, 5.6 kOhm: its +0.14%/K flattens the unit's rise at 85 C and its 10% corner narrows the spread of f0} 3360 140 0 0 0.16 0.16 {}
 T {Reference unit and follower} 1600 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M5 W=32 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l44 sel=true lab=vbn}
 C {lab_pin.sym} 1620 -130 0 1 {name=l45 sel=true lab=vshift}
 C {lab_pin.sym} 1620 -70 0 1 {name=l46 sel=true lab=vss}
 C {lab_pin.sym} 1620 -100 0 1 {name=l47 sel=true lab=vss}
-T {copy of M1: 10 uA} 1660 -110 0 0 0.16 0.16 {}
+T {copy of M1: 9.6 uA} 1660 -110 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=M6_0 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -700 0 0 {name=l48 sel=true lab=vbp}
 C {lab_pin.sym} 1620 -730 0 1 {name=l49 sel=true lab=vdd}
 C {lab_pin.sym} 1620 -670 0 1 {name=l50 sel=true lab=vshift}
 C {lab_pin.sym} 1620 -700 0 1 {name=l51 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 1660 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 1660 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 -700 0 0 {name=M6_1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2030 -700 0 0 {name=l52 sel=true lab=vbp}
 C {lab_pin.sym} 2070 -730 0 1 {name=l53 sel=true lab=vdd}
 C {lab_pin.sym} 2070 -670 0 1 {name=l54 sel=true lab=vshift}
 C {lab_pin.sym} 2070 -700 0 1 {name=l55 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 2110 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 2110 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -700 0 0 {name=M6_2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 -700 0 0 {name=l56 sel=true lab=vbp}
 C {lab_pin.sym} 2520 -730 0 1 {name=l57 sel=true lab=vdd}
 C {lab_pin.sym} 2520 -670 0 1 {name=l58 sel=true lab=vshift}
 C {lab_pin.sym} 2520 -700 0 1 {name=l59 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 2560 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 2560 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -700 0 0 {name=M6_3 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2930 -700 0 0 {name=l60 sel=true lab=vbp}
 C {lab_pin.sym} 2970 -730 0 1 {name=l61 sel=true lab=vdd}
 C {lab_pin.sym} 2970 -670 0 1 {name=l62 sel=true lab=vshift}
 C {lab_pin.sym} 2970 -700 0 1 {name=l63 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3010 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3010 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -700 0 0 {name=M6_4 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 -700 0 0 {name=l64 sel=true lab=vbp}
 C {lab_pin.sym} 3420 -730 0 1 {name=l65 sel=true lab=vdd}
 C {lab_pin.sym} 3420 -670 0 1 {name=l66 sel=true lab=vshift}
 C {lab_pin.sym} 3420 -700 0 1 {name=l67 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3460 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3460 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3850 -700 0 0 {name=M6_5 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3830 -700 0 0 {name=l68 sel=true lab=vbp}
 C {lab_pin.sym} 3870 -730 0 1 {name=l69 sel=true lab=vdd}
 C {lab_pin.sym} 3870 -670 0 1 {name=l70 sel=true lab=vshift}
 C {lab_pin.sym} 3870 -700 0 1 {name=l71 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3910 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3910 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -700 0 0 {name=M6_6 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4280 -700 0 0 {name=l72 sel=true lab=vbp}
 C {lab_pin.sym} 4320 -730 0 1 {name=l73 sel=true lab=vdd}
 C {lab_pin.sym} 4320 -670 0 1 {name=l74 sel=true lab=vshift}
 C {lab_pin.sym} 4320 -700 0 1 {name=l75 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 4360 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 4360 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4750 -700 0 0 {name=M6_7 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4730 -700 0 0 {name=l76 sel=true lab=vbp}
 C {lab_pin.sym} 4770 -730 0 1 {name=l77 sel=true lab=vdd}
 C {lab_pin.sym} 4770 -670 0 1 {name=l78 sel=true lab=vshift}
 C {lab_pin.sym} 4770 -700 0 1 {name=l79 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 4810 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 4810 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -700 0 0 {name=M6_8 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5180 -700 0 0 {name=l80 sel=true lab=vbp}
 C {lab_pin.sym} 5220 -730 0 1 {name=l81 sel=true lab=vdd}
 C {lab_pin.sym} 5220 -670 0 1 {name=l82 sel=true lab=vshift}
 C {lab_pin.sym} 5220 -700 0 1 {name=l83 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 5260 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 5260 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5650 -700 0 0 {name=M6_9 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5630 -700 0 0 {name=l84 sel=true lab=vbp}
 C {lab_pin.sym} 5670 -730 0 1 {name=l85 sel=true lab=vdd}
 C {lab_pin.sym} 5670 -670 0 1 {name=l86 sel=true lab=vshift}
 C {lab_pin.sym} 5670 -700 0 1 {name=l87 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 5710 -710 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 5710 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=M6_10 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -900 0 0 {name=l88 sel=true lab=vbp}
 C {lab_pin.sym} 1620 -930 0 1 {name=l89 sel=true lab=vdd}
 C {lab_pin.sym} 1620 -870 0 1 {name=l90 sel=true lab=vshift}
 C {lab_pin.sym} 1620 -900 0 1 {name=l91 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 1660 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 1660 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 -900 0 0 {name=M6_11 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2030 -900 0 0 {name=l92 sel=true lab=vbp}
 C {lab_pin.sym} 2070 -930 0 1 {name=l93 sel=true lab=vdd}
 C {lab_pin.sym} 2070 -870 0 1 {name=l94 sel=true lab=vshift}
 C {lab_pin.sym} 2070 -900 0 1 {name=l95 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 2110 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 2110 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -900 0 0 {name=M6_12 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 -900 0 0 {name=l96 sel=true lab=vbp}
 C {lab_pin.sym} 2520 -930 0 1 {name=l97 sel=true lab=vdd}
 C {lab_pin.sym} 2520 -870 0 1 {name=l98 sel=true lab=vshift}
 C {lab_pin.sym} 2520 -900 0 1 {name=l99 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 2560 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 2560 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -900 0 0 {name=M6_13 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2930 -900 0 0 {name=l100 sel=true lab=vbp}
 C {lab_pin.sym} 2970 -930 0 1 {name=l101 sel=true lab=vdd}
 C {lab_pin.sym} 2970 -870 0 1 {name=l102 sel=true lab=vshift}
 C {lab_pin.sym} 2970 -900 0 1 {name=l103 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3010 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3010 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -900 0 0 {name=M6_14 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 -900 0 0 {name=l104 sel=true lab=vbp}
 C {lab_pin.sym} 3420 -930 0 1 {name=l105 sel=true lab=vdd}
 C {lab_pin.sym} 3420 -870 0 1 {name=l106 sel=true lab=vshift}
 C {lab_pin.sym} 3420 -900 0 1 {name=l107 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3460 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3460 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3850 -900 0 0 {name=M6_15 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3830 -900 0 0 {name=l108 sel=true lab=vbp}
 C {lab_pin.sym} 3870 -930 0 1 {name=l109 sel=true lab=vdd}
 C {lab_pin.sym} 3870 -870 0 1 {name=l110 sel=true lab=vshift}
 C {lab_pin.sym} 3870 -900 0 1 {name=l111 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 3910 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 3910 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -900 0 0 {name=M6_16 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4280 -900 0 0 {name=l112 sel=true lab=vbp}
 C {lab_pin.sym} 4320 -930 0 1 {name=l113 sel=true lab=vdd}
 C {lab_pin.sym} 4320 -870 0 1 {name=l114 sel=true lab=vshift}
 C {lab_pin.sym} 4320 -900 0 1 {name=l115 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 4360 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 4360 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4750 -900 0 0 {name=M6_17 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4730 -900 0 0 {name=l116 sel=true lab=vbp}
 C {lab_pin.sym} 4770 -930 0 1 {name=l117 sel=true lab=vdd}
 C {lab_pin.sym} 4770 -870 0 1 {name=l118 sel=true lab=vshift}
 C {lab_pin.sym} 4770 -900 0 1 {name=l119 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 4810 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 4810 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -900 0 0 {name=M6_18 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5180 -900 0 0 {name=l120 sel=true lab=vbp}
 C {lab_pin.sym} 5220 -930 0 1 {name=l121 sel=true lab=vdd}
 C {lab_pin.sym} 5220 -870 0 1 {name=l122 sel=true lab=vshift}
 C {lab_pin.sym} 5220 -900 0 1 {name=l123 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 5260 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 5260 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5650 -900 0 0 {name=M6_19 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5630 -900 0 0 {name=l124 sel=true lab=vbp}
 C {lab_pin.sym} 5670 -930 0 1 {name=l125 sel=true lab=vdd}
 C {lab_pin.sym} 5670 -870 0 1 {name=l126 sel=true lab=vshift}
 C {lab_pin.sym} 5670 -900 0 1 {name=l127 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 10 uA of M5} 5710 -910 0 0 0.16 0.16 {}
+T {a DAC unit: twenty of them take the 9.6 uA of M5} 5710 -910 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -300 0 0 {name=M7 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -300 0 0 {name=l128 sel=true lab=vshift}
 C {lab_pin.sym} 2220 -330 0 1 {name=l129 sel=true lab=vdd}
@@ -218,7 +223,7 @@ C {lab_pin.sym} 2180 -100 0 0 {name=l132 sel=true lab=vbn}
 C {lab_pin.sym} 2220 -130 0 1 {name=l133 sel=true lab=vbp}
 C {lab_pin.sym} 2220 -70 0 1 {name=l134 sel=true lab=vss}
 C {lab_pin.sym} 2220 -100 0 1 {name=l135 sel=true lab=vss}
-T {2x M1: 20 uA into the follower} 2260 -110 0 0 0.16 0.16 {}
+T {2x M1: 19 uA into the follower} 2260 -110 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -100 0 0 {name=C1_0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -130 0 1 {name=l136 sel=true lab=vshift}
 C {lab_pin.sym} 2800 -70 0 1 {name=l137 sel=true lab=vdd}
