@@ -27,6 +27,7 @@ from .model_table import (
     write_parameters,
 )
 from .plot import plot
+from .temperature import TemperatureError, checked_temperature, read_temperature
 from .timing import CLK_EDGE, LockTime, buffer_delay, lock_time
 from .waveforms import Waveforms, read_waveforms
 
@@ -41,10 +42,12 @@ __all__ = [
     "MeasurementError",
     "ModelTableError",
     "NotLockedError",
+    "TemperatureError",
     "WaveformError",
     "Waveforms",
     "buffer_delay",
     "centre_shift_pct",
+    "checked_temperature",
     "crossings_at",
     "duty_cycle",
     "fit_three_point",
@@ -60,6 +63,7 @@ __all__ = [
     "plot",
     "printed_vector",
     "read_parameters",
+    "read_temperature",
     "read_waveforms",
     "rising_crossings",
     "step_extremes",
