@@ -12,7 +12,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from klokvier import KlokvierError, lock_report, read_waveforms, free_running_frequency
+from klokvier import KlokvierError, checked_temperature, lock_report, read_waveforms, free_running_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "klokvier.spice"
@@ -25,6 +25,7 @@ LOCK_NS = 80
 WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
 STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
 JOBS = int(os.environ.get("KLOKVIER_JOBS", "3"))
+TEMPERATURE_PROBE = "btemper temper_c 0 v=temper"
 
 # ngspice prints these and goes on, so they are looked for in every log
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -44,13 +45,16 @@ class Setup:
     folder: Path
     vdd: float
     corner: str = "tt"
+    temp: float = 27.0
     runs: list = field(default_factory=list)
     cpu: dict = field(default_factory=dict)
+    temps: dict = field(default_factory=dict)
 
     @classmethod
     def from_signoff(cls):
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"],
+                   float(os.environ["SIGNOFF_TEMP"]))
 
 
 # ------------------------------------------------------------------------------
@@ -63,9 +67,14 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", test_fall_ns=None):
-    """One transient of the whole divider with its bench around it; test falls at test_fall_ns if given."""
-    vdd = setup.vdd
+def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", test_fall_ns=None, temp=None, vdd=None):
+    """One transient of the whole divider with its bench around it; test falls at test_fall_ns if given.
+
+    temp and vdd, if given, replace the corner's temperature and supply. The
+    IP and the kit drivers share the supply.
+    """
+    vdd = setup.vdd if vdd is None else vdd
+    temperature = f"\n* temperature of this run, over the header's\n.temp {temp}\n" if temp is not None else ""
     test_source = f"{test * vdd}"
     if test_fall_ns is not None:
         test_source = f"pwl(0 {test * vdd} {test_fall_ns}n {test * vdd} {test_fall_ns + 0.1}n 0)"
@@ -77,7 +86,7 @@ def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", 
 .include "{setup.header}"
 .include "{setup.netlist}"
 .include "{TOP}"
-
+{temperature}
 * supplies: the IP, and the drivers and load apart from it
 vdd   vdd   0 {vdd}
 vddl  vddl  0 {vdd}
@@ -99,19 +108,23 @@ xdut vdd 0 inp inn test trim5 trim4 trim3 trim2 trim1 trim0 clk_out klokvier
 xload 0 clk_out 0 0 vddl vddl q_load sky130_fd_sc_hd__dfxtp_1
 cwire clk_out 0 20f
 
+* temperature that the simulator uses, read back
+{TEMPERATURE_PROBE}
+
 * start the ring away from its balanced point
 .ic v(xdut.op0)={0.9 * vdd} v(xdut.on0)={0.5 * vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(xdut.op0) v(xdut.on0) v(clk_out) i(vdd) {probes}
+save v(inp) v(inn) v(xdut.op0) v(xdut.on0) v(clk_out) i(vdd) v(temper_c) {probes}
 tran {STEP_PS}p {stop_ns}n {start_ns}n
 let vin = v(inp) - v(inn)
 let ring = v(xdut.op0) - v(xdut.on0)
 let clk = v(clk_out)
 wrdata {setup.folder / name}.dat vin ring clk
 meas tran supply_a avg i(vdd) from={start_ns}n to={stop_ns}n
+meas tran temp_c find v(temper_c) at={stop_ns}n
 .endc
 .end
 """
@@ -129,8 +142,18 @@ def timed(command, folder, log):
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
+def asked_temperature(setup, text):
+    """The temperature that a deck asks for: its own last .temp line, else the header's."""
+    lines = re.findall(r"(?im)^\.temp\s+(\S+)", text)
+    return float(lines[-1]) if lines else setup.temp
+
+
 def simulate(setup, name, text, waveforms=True):
-    """Run one deck in its own ngspice process; any failure raises."""
+    """Run one deck in its own ngspice process; any failure raises.
+
+    A deck of the whole divider carries the temperature probe, and its run
+    fails unless the simulator used the temperature that the deck asks for.
+    """
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     log = setup.folder / f"{name}.log"
@@ -143,6 +166,9 @@ def simulate(setup, name, text, waveforms=True):
         raise SimulationError(f"ngspice failed in {name} ({found[0].strip() if found else f'exit {returncode}'}), see {log}")
     if waveforms and not (setup.folder / f"{name}.dat").is_file():
         raise SimulationError(f"ngspice wrote no waveforms in {name}, see {log}")
+    if TEMPERATURE_PROBE in text:
+        setup.temps[name] = checked_temperature(output, asked_temperature(setup, text))
+        print(f"# {name} ran at {setup.temps[name]:g} C in {setup.cpu[name]:.1f} CPU s", flush=True)
     return output
 
 
@@ -157,26 +183,31 @@ def measured(output, name):
 # Runs
 # ------------------------------------------------------------------------------
 
-def free_running(setup, code):
+def free_running(setup, code, name=None, temp=None, vdd=None):
     """clk_out frequency with injection off (test mode), for the search."""
-    name = f"search_{code:02d}"
-    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0))
+    name = name or f"search_{code:02d}"
+    vdd = setup.vdd if vdd is None else vdd
+    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0, temp=temp, vdd=vdd))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
-    return free_running_frequency(waves.time, waves["clk"], setup.vdd / 2, after=SETTLE_NS * 1e-9)
+    return free_running_frequency(waves.time, waves["clk"], vdd / 2, after=SETTLE_NS * 1e-9)
 
 
-def search(setup):
+def search(setup, temp=None, prefix="search"):
     """Six-step binary search from code 32, MSB first; a bit is cleared when f0 is above target."""
     frequency, code = {}, 0
+
+    def measure(trial):
+        return free_running(setup, trial, f"{prefix}_{trial:02d}", temp)
+
     for bit in range(5, -1, -1):
         trial = code | (1 << bit)
-        frequency[trial] = free_running(setup, trial)
+        frequency[trial] = measure(trial)
         if frequency[trial] <= TARGET_HZ:
             code = trial
 
     # The bracket is code and code + 1; code 0 is never a trial, so it is measured once more.
     if code not in frequency:
-        frequency[code] = free_running(setup, code)
+        frequency[code] = measure(code)
     railed = (code == 63 and frequency[63] < TARGET_HZ) or (code == 0 and frequency[0] > TARGET_HZ)
     candidates = [c for c in (code, code + 1) if c in frequency]
     chosen = min(candidates, key=lambda c: abs(frequency[c] - TARGET_HZ))
@@ -186,10 +217,10 @@ def search(setup):
     return {"code": chosen, "frequency": frequency, "railed": railed, "step_pct": step}
 
 
-def locked_run(setup, name, code, fin, amplitude, stop_ns=LOCK_NS, start_ns=None, probes=""):
+def locked_run(setup, name, code, fin, amplitude, stop_ns=LOCK_NS, start_ns=None, probes="", temp=None):
     """A mission-mode run; the lock window is its last 32 output cycles."""
     start_ns = stop_ns - WINDOW_NS if start_ns is None else start_ns
-    output = simulate(setup, name, deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, probes))
+    output = simulate(setup, name, deck(setup, name, code, 0, amplitude, fin, stop_ns, start_ns, probes, temp=temp))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("vin", "ring", "clk"))
     return waves, output
 

@@ -67,4 +67,4 @@ def setup(name, folder, core=None):
     (folder / "header.spice").write_text(header({"res": "nom", "cap": "nom"} | corner))
     (folder / "cells.spice").write_text(netlist(core))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    return divider.Setup(folder / "header.spice", folder / "cells.spice", folder, corner["vdd"], name)
+    return divider.Setup(folder / "header.spice", folder / "cells.spice", folder, corner["vdd"], name, corner["temp"])

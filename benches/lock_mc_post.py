@@ -6,12 +6,15 @@ import os
 import sys
 from pathlib import Path
 
-from klokvier import KlokvierError, lock_report, read_waveforms
+from klokvier import KlokvierError, checked_temperature, lock_report, read_waveforms
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    used = checked_temperature((folder / "run.log").read_text(), float(os.environ["SIGNOFF_TEMP"]))
+    print(f"# the deck ran at {used:g} C")
+
     waves = read_waveforms(folder / "lock_3g20.dat", ("vin", "ring", "clk"))
     report = lock_report(waves, 3.2e9, vdd)
     if not report.locked:

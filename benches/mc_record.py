@@ -11,7 +11,7 @@ from pathlib import Path
 
 import divider
 
-FIGURES = ("trim_code", "f_code32_mhz", "trim_error_pct", "repeat_shift_pct", "locked_3g20", "duty_pct")
+FIGURES = ("trim_code", "f_code32_mhz", "trim_error_pct", "repeat_shift_pct", "locked_3g20", "duty_pct", "temp_c")
 
 
 def sample_logs(folder):
