@@ -11,6 +11,8 @@ from klokvier import fit_three_point, lock_report
 
 LOCKED = {"3g10": 3.10e9, "3g20": 3.20e9, "3g30": 3.30e9}
 REACH = 0.042                      # the half-width a trimmed part relies on, from its own 4 f0
+PUSH_V = 0.05                      # supply step of the pushing run, kept inside 1.62 to 1.98 V
+VDD_MAX = 1.98
 
 # Current sources whose Vds must stay 100 mV above Vdsat: block instance,
 # cell, model and the terminals that pick them out
@@ -66,6 +68,11 @@ def mission(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS, start_ns
             "tail_min_v": min(divider.measured(output, f"tail{k}_min") for k in range(4))}
 
 
+def pushed_supply(vdd):
+    """The supply of the pushing run: 50 mV up, or down where up leaves the specified range."""
+    return round(vdd + PUSH_V if vdd + PUSH_V <= VDD_MAX + 1e-9 else vdd - PUSH_V, 3)
+
+
 def measure(setup):
     """Every lock figure at the setup's corner, printed as it is found."""
     started = time.process_time()
@@ -103,7 +110,16 @@ def measure(setup):
     jobs |= {f"lock_{name}": (lambda fin=fin, name=name: mission(setup, f"lock_{name}", code, fin, divider.SOURCE_PEAK,
                                                                  margins=name == "3g20"))
              for name, fin in fins.items()}
+    vdd_pushed = pushed_supply(setup.vdd)
+    jobs["push"] = lambda: divider.free_running(setup, code, f"push_{code:02d}", vdd=vdd_pushed)
     runs = dict(zip(jobs, divider.parallel(jobs.values())))
+
+    # Supply pushing at the trimmed code, test mode
+    f0_pushed = runs.pop("push")
+    figure("push_vdd_v", vdd_pushed)
+    figure("f0_pushed_mhz", f0_pushed / 1e6)
+    figure("supply_pushing_pct_per_v", 100 * abs(f0_pushed - f0) / f0 / PUSH_V)
+    figure("supply_pushing_signed_pct_per_v", 100 * (f0_pushed - f0) / f0 / (vdd_pushed - setup.vdd))
 
     free = runs["mission_0mv"]["waves"]
     f0_mission = divider.free_running_frequency(free.time, free["clk"], setup.vdd / 2, after=divider.SETTLE_NS * 1e-9)
