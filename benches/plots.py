@@ -98,15 +98,52 @@ def f0_plot(record, png):
     pyplot.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# f0 against temperature
+# ------------------------------------------------------------------------------
+
+LABEL_STYLES = {"before": "--", "after": "-"}
+SUPPLY_COLOURS = {"1.62": "tab:blue", "1.98": "tab:red"}
+
+
+def f0_temperature_plot(record, png):
+    """f0 relative to its 27 C value at each supply, before the bias change dashed and after it solid."""
+    rows = read_records(record, ("label", "vdd_v", "temp_c", "f0_rel_pct"))
+    figure, axis = pyplot.subplots(figsize=(6, 4))
+    drawn = 0
+    for label, style in LABEL_STYLES.items():
+        for vdd, colour in SUPPLY_COLOURS.items():
+            points = sorted((float(row["temp_c"]), float(row["f0_rel_pct"])) for row in rows
+                            if row["label"] == label and row["vdd_v"] == vdd)
+            if points:
+                axis.plot([temp for temp, _ in points], [rel for _, rel in points], style, color=colour,
+                          marker="o", markersize=3, linewidth=1, label=f"{label}, {vdd} V")
+                drawn += 1
+    if not drawn:
+        raise ValueError(f"{record}: no rows labelled {' or '.join(LABEL_STYLES)}")
+    for bound in (-2, 2):
+        axis.axhline(bound, color="grey", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("f0 change from 27 C (%)")
+    axis.set_title(f"f0 against temperature at code 21, test mode, tt\n{record} (make f0-temperature)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=110)
+    pyplot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the recorded runs.")
     parser.add_argument("--sweep", default="runs/band_sweep.csv")
     parser.add_argument("--f0", default="runs/f0_table.csv")
+    parser.add_argument("--temperature", default="runs/f0_temperature.csv")
     parser.add_argument("--out", default="doc/plots")
     options = parser.parse_args()
     Path(options.out).mkdir(parents=True, exist_ok=True)
     band_plot(options.sweep, Path(options.out) / "band_amplitude.png")
     f0_plot(options.f0, Path(options.out) / "f0_code.png")
+    f0_temperature_plot(options.temperature, Path(options.out) / "f0_temperature.png")
 
 
 if __name__ == "__main__":
