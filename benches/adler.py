@@ -20,11 +20,6 @@ AMPLITUDES = {"300mv": divider.SOURCE_PEAK, "150mv": divider.SOURCE_PEAK / 2}
 
 # The centre probe at 300 mV is the run that the model is timed against
 SPEED_NS = 120
-
-# Locked runs end at 72 ns rather than 80. At tt the low outer point at
-# 150 mV then reads a phase within 0.08 degree of its 80 ns value, inside the
-# 0.2 degree that the three-point fit needs.
-STOP_NS = 72
 PARAMETERS = "model_parameters.txt"
 
 
@@ -33,7 +28,7 @@ def differential(amplitude):
     return 2 * amplitude
 
 
-def phase(setup, name, code, fin, amplitude, stop_ns=STOP_NS):
+def phase(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS):
     waves, _ = divider.locked_run(setup, name, code, fin, amplitude, stop_ns)
     report = lock_report(waves, fin, setup.vdd)
     if not report.locked:
@@ -49,7 +44,7 @@ def outer_point(setup, name, code, fit, sign, amplitude):
     """
     for fraction in OUTER:
         fin = 4 * fit.centre_hz * (1 + sign * fraction * fit.halfwidth_pct / 100)
-        waves, _ = divider.locked_run(setup, f"{name}_{round(100 * fraction)}", code, fin, amplitude, STOP_NS)
+        waves, _ = divider.locked_run(setup, f"{name}_{round(100 * fraction)}", code, fin, amplitude)
         report = lock_report(waves, fin, setup.vdd)
         if report.locked:
             return (fin, report.phase_deg), fraction
@@ -72,7 +67,7 @@ def main():
     # Prediction at each amplitude from three close probes
     probes = [(name, k, 4 * f0 * (1 + k * PROBE), amplitude) for name, amplitude in AMPLITUDES.items() for k in (0, -1, 1)]
     found = divider.parallel([lambda p=p: phase(setup, f"probe_{p[0]}_{p[1] + 1}", code, p[2], p[3],
-                                                SPEED_NS if p[:2] == ("300mv", 0) else STOP_NS)
+                                                SPEED_NS if p[:2] == ("300mv", 0) else divider.LOCK_NS)
                               for p in probes])
     centre_points = {}
     predicted = {}
