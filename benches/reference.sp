@@ -22,6 +22,14 @@ xunit1 unit   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* one DAC unit whose drain follows the reference units' drains at vshift
+eshift copy   0    xref.vshift 0 1
+vcopy  copy   ucopy 0
+xunit2 ucopy  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 * DAC at code 22 (010110); its gates are the follower's load
 xdac   vdd 0 vbp 0 vdd vdd 0 vdd 0 vtail trim_dac
 
@@ -43,7 +51,7 @@ itest4 0 xref.vshift dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vdd) i(vmeas) i(vunit) v(xref.vbn) v(xref.vloop) v(vbp) v(xref.vshift)
+save v(vdd) i(vmeas) i(vunit) i(vcopy) v(xref.vbn) v(xref.vloop) v(vbp) v(xref.vshift)
 
 * Start-up
 tran 10n 12u
@@ -56,6 +64,13 @@ let iunit_ua = iavg*1e6
 let power_uw = isupply*v(vdd)[length(iunit)-1]*1e6
 print iunit_ua
 print power_uw
+
+* Drain level of the reference units below vdd, for the DAC units to match
+meas tran vshift_avg avg v(xref.vshift) from=11u to=12u
+let vshift_drop_v = v(vdd)[length(iunit)-1] - vshift_avg
+print vshift_drop_v
+let supply_end = v(vdd)[length(iunit)-1]
+set supply_nominal = "$&supply_end"
 
 * A reference that never started also sits still, so it is caught by its current.
 * Its start-up time is then printed as the longest that this run can show.
@@ -113,6 +128,62 @@ else
   print follower_pm_deg
   print follower_fc_mhz
 end
+
+* ------------------------------------------------------------------------------
+* Supply sweep
+* ------------------------------------------------------------------------------
+
+* Unit current at five supplies, each from its own ramp, at the corner's
+* process and temperature. It runs ahead of the temperature runs, which
+* change the temperature for the rest of the deck. A measure that fails keeps
+* the old value, so every vector is cleared before its measure.
+set sweep_ok = 1
+set fixed_max = 0
+set fixed_min = 1
+set copy_max = 0
+set copy_min = 1
+foreach supply 1.62 1.71 1.80 1.89 1.98
+  alter @vdd[pwl] = [ 0 0 1e-6 $supply ]
+  tran 10n 12u
+  let unit_fixed = -1
+  let unit_copy = -1
+  meas tran unit_fixed avg i(vunit) from=11u to=12u
+  meas tran unit_copy avg i(vcopy) from=11u to=12u
+  let unit_fixed = abs(unit_fixed)
+  let unit_copy = abs(unit_copy)
+  if unit_fixed < 0.1u or unit_copy < 0.1u
+    echo "supply sweep: no unit current at $supply V"
+    set sweep_ok = 0
+  end
+  echo "supply $supply V: unit $&unit_fixed A into 0.8 V, $&unit_copy A into vshift"
+  if $&unit_fixed > $fixed_max
+    set fixed_max = "$&unit_fixed"
+  end
+  if $&unit_fixed < $fixed_min
+    set fixed_min = "$&unit_fixed"
+  end
+  if $&unit_copy > $copy_max
+    set copy_max = "$&unit_copy"
+  end
+  if $&unit_copy < $copy_min
+    set copy_min = "$&unit_copy"
+  end
+  if abs($supply - $supply_nominal) < 1m
+    set fixed_nominal = "$&unit_fixed"
+    set copy_nominal = "$&unit_copy"
+  end
+end
+alter @vdd[pwl] = [ 0 0 1e-6 $supply_nominal ]
+if $sweep_ok = 1
+  let unit_supply_pct = 100*($fixed_max - $fixed_min)/$fixed_nominal
+  let unit_supply_matched_pct = 100*($copy_max - $copy_min)/$copy_nominal
+  print unit_supply_pct
+  print unit_supply_matched_pct
+end
+
+* ------------------------------------------------------------------------------
+* Temperature runs
+* ------------------------------------------------------------------------------
 
 * Unit current at -40, 27 and 85 C, each from its own supply ramp. A DC
 * temperature sweep of this deck gave ratios 4% away from these runs, so it
