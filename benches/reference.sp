@@ -24,7 +24,7 @@ xunit1 unit   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
 
 * one DAC unit whose drain follows the reference units' drains at vshift
 eshift copy   0    xref.vshift 0 1
-vcopy  copy   ucopy 0
+vcopy  ucopy  copy  0
 xunit2 ucopy  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -136,7 +136,7 @@ end
 * Unit current at five supplies, each from its own ramp, at the corner's
 * process and temperature. It runs ahead of the temperature runs, which
 * change the temperature for the rest of the deck. A measure that fails keeps
-* the old value, so every vector is cleared before its measure.
+* the old value, so each current is preset to -1 and caught by the check.
 set sweep_ok = 1
 set fixed_max = 0
 set fixed_min = 1
@@ -149,8 +149,6 @@ foreach supply 1.62 1.71 1.80 1.89 1.98
   let unit_copy = -1
   meas tran unit_fixed avg i(vunit) from=11u to=12u
   meas tran unit_copy avg i(vcopy) from=11u to=12u
-  let unit_fixed = abs(unit_fixed)
-  let unit_copy = abs(unit_copy)
   if unit_fixed < 0.1u or unit_copy < 0.1u
     echo "supply sweep: no unit current at $supply V"
     set sweep_ok = 0
