@@ -27,7 +27,7 @@ MODEL_SV := model/klokvier_model.sv $(RTL)
 VERILATE := verilator --binary --timing -O2 -Wall -j 2 --no-sched-zero-delay --timescale 1ns/1fs -Ibenches
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all main law sweep mc-ss-cold mc-ff-hot f0-table plots netlist layout layout-png extract model logic flow venv test unit signoff clean
+.PHONY: all main law sweep mc-ss-cold mc-ff-hot f0-table f0-temperature plots netlist layout layout-png extract model logic flow venv test unit signoff clean
 
 all: main
 
@@ -126,10 +126,17 @@ mc-ff-hot: netlist venv layout
 f0-table: netlist venv extract
 	$(PYTHON) benches/f0_record.py --out $(BUILD)/f0_table --record runs/f0_table.csv --core $(CORE)
 
+# f0 at code 21 against temperature at both supply ends, tt, recorded in
+# runs/f0_temperature.csv under LABEL
+LABEL ?= after
+NOTE  ?=
+f0-temperature: netlist venv extract
+	$(PYTHON) benches/f0_temperature.py --label $(LABEL) --note "$(NOTE)" --out $(BUILD)/f0_temperature --core $(CORE)
+
 # Datasheet plots: the band and f0 from the records in runs/, the locked
 # waveform from the main run, and the layout
 plots: venv main layout-png
-	$(PYTHON) benches/plots.py --sweep runs/band_sweep.csv --f0 runs/f0_table.csv --out doc/plots
+	$(PYTHON) benches/plots.py --sweep runs/band_sweep.csv --f0 runs/f0_table.csv --temperature runs/f0_temperature.csv --out doc/plots
 
 # Extracted ring core, as signoff simulates it
 extract: $(CORE)

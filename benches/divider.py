@@ -24,6 +24,7 @@ SETTLE_NS = 30                     # vtail recovers from the start kick in about
 LOCK_NS = 80
 WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
 STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
+FREE_STEP_PS = 15                  # free-running f0 within 0.05% of a 5 ps run, at three quarters of the CPU of 10 ps
 JOBS = int(os.environ.get("KLOKVIER_JOBS", "3"))
 TEMPERATURE_PROBE = "btemper temper_c 0 v=temper"
 
@@ -67,7 +68,8 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", test_fall_ns=None, temp=None, vdd=None):
+def deck(setup, name, code, test, amplitude, fin, stop_ns, start_ns, probes="", test_fall_ns=None, temp=None, vdd=None,
+         step_ps=STEP_PS):
     """One transient of the whole divider with its bench around it; test falls at test_fall_ns if given.
 
     temp and vdd, if given, replace the corner's temperature and supply. The
@@ -118,7 +120,7 @@ cwire clk_out 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(xdut.op0) v(xdut.on0) v(clk_out) i(vdd) v(temper_c) {probes}
-tran {STEP_PS}p {stop_ns}n {start_ns}n
+tran {step_ps}p {stop_ns}n {start_ns}n
 let vin = v(inp) - v(inn)
 let ring = v(xdut.op0) - v(xdut.on0)
 let clk = v(clk_out)
@@ -187,7 +189,8 @@ def free_running(setup, code, name=None, temp=None, vdd=None):
     """clk_out frequency with injection off (test mode), for the search."""
     name = name or f"search_{code:02d}"
     vdd = setup.vdd if vdd is None else vdd
-    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0, temp=temp, vdd=vdd))
+    simulate(setup, name, deck(setup, name, code, 1, 0.0, INPUT_HZ, SEARCH_NS, 0, temp=temp, vdd=vdd,
+                              step_ps=FREE_STEP_PS))
     waves = read_waveforms(setup.folder / f"{name}.dat", ("clk",))
     return free_running_frequency(waves.time, waves["clk"], vdd / 2, after=SETTLE_NS * 1e-9)
 

@@ -31,7 +31,8 @@ def point(setup, code):
     name = f"law_{code:02d}"
     stop = divider.SEARCH_NS
     tails = stage_tail(setup)
-    text = divider.deck(setup, name, code, 1, 0.0, divider.INPUT_HZ, stop, 0, " ".join(tails))
+    text = divider.deck(setup, name, code, 1, 0.0, divider.INPUT_HZ, stop, 0, " ".join(tails),
+                        step_ps=divider.FREE_STEP_PS)
     lines = [f"meas tran tail{k}_a avg {probe} from={divider.SETTLE_NS}n to={stop}n" for k, probe in enumerate(tails)]
     output = divider.simulate(setup, name, text.replace(".endc", "\n".join(lines) + "\n.endc"))
     waves = divider.read_waveforms(setup.folder / f"{name}.dat", ("clk",))

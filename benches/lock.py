@@ -16,9 +16,16 @@ VDD_MAX = 1.98
 
 # Current sources whose Vds must stay 100 mV above Vdsat: block instance,
 # cell, model and the terminals that pick them out
-SOURCES = [("xref",  "bias_ref",    "nfet_01v8",     {"d": "vloop", "g": "vbn"}),
+SOURCES = [("xref",  "bias_ref",    "nfet_01v8",     {"d": "vcas1"}),
+           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vcas2", "g": "vbn"}),
+           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vcas5"}),
+           ("xref",  "bias_ref",    "nfet_01v8_lvt", {"d": "vbn"}),
+           ("xref",  "bias_ref",    "nfet_01v8_lvt", {"d": "vloop", "g": "vcn"}),
+           ("xref",  "bias_ref",    "nfet_01v8_lvt", {"d": "vshift"}),
+           ("xref",  "bias_ref",    "pfet_01v8_lvt", {"d": "vcas3"}),
            ("xref",  "bias_ref",    "pfet_01v8_lvt", {"d": "vbn"}),
-           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vshift"}),
+           ("xref",  "bias_ref",    "pfet_01v8_lvt", {"d": "vcn"}),
+           ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vcp", "g": "vbn"}),
            ("xref",  "bias_ref",    "pfet_01v8",     {"g": "vbp"}),
            ("xref",  "bias_ref",    "nfet_01v8_lvt", {"s": "vbp"}),
            ("xref",  "bias_ref",    "nfet_01v8",     {"d": "vbp"}),

@@ -12,7 +12,7 @@ from klokvier import crossings_at, frequency_law, free_running_frequency, printe
 
 DAC_DECK  = divider.ROOT / "benches" / "dac.sp"
 LAW_CODES = (0, 16, 32, 48, 63)
-STEP_PS   = divider.STEP_PS
+STEP_PS   = divider.FREE_STEP_PS
 
 # f0 over 12 to 18 ns is within 0.01% of the settled value of an 80 ns run at
 # all five levels at tt. Code 0 settles last, and 9 to 14 ns reads 0.06% low.

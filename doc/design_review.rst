@@ -5,8 +5,10 @@
 Klokvier design review
 ======================
 
-The plan was reviewed twice by reading. Each finding was worked through with
-numbers before any circuit was drawn. The table gives the failing case, its
+The plan was reviewed twice by reading before any circuit was drawn, the
+first cut was reviewed from its runs, and the plan for the whole supply and
+temperature range was reviewed once more. Each finding was worked through
+with numbers. Each table gives the failing case, its
 severity, the fix carried by the design (or the reason for none), and the
 test or run that covers it. Where the part is not built yet the row names it.
 
@@ -210,8 +212,8 @@ with its fix and the row or run that now covers it.
        and f0_sigma (sigma over mean of f0 at code 32, at most 1.5%), so
        that the room is at least four sigma. trim_room is unmet and stands
        in signoff/pending. The lock bench prints f(0), f(63) and the room
-       at both ends. `make mc-ff-cold` records ten samples at ff_cold in
-       runs/lock_mc_ff_cold.csv.
+       at both ends. `make mc-ss-cold` and `make mc-ff-hot` record ten
+       samples at each end of the trim range in runs/.
    * - 3
      - At ss_cold the follower's sink had 7 mV above Vdsat and the DAC
        units 79 mV, and at ss_hot_low_rc the follower lost vbp.
@@ -264,3 +266,77 @@ with its fix and the row or run that now covers it.
      - `make sweep` runs at every corner, with the extracted core.
      - runs/band_sweep.csv, generator named in its first line, misses
        listed in it.
+
+4. Review of the band plan
+--------------------------
+
+The plan for holding the band over the whole supply and temperature range
+moved the lock to the corners tt, ss_hot, ss_cold, ff_hot and fs_hot and
+was read once more by a reviewer with no part in it. The table gives each
+finding with its fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A diode-connected replica keeps its drain near 0.6 V while the
+       ring's tail node reaches 0.76 V at tt and 0.81 V at ff at 1.98 V,
+       so about half of the 6.2% rise of the tail current with the supply
+       stays.
+     - high
+     - An error amplifier drives vtail so that the replica half-stage in
+       trim_dac copies the ring's stage and its tail unit sees the ring's
+       tail voltage.
+     - dac bench: tail_supply_pct (tail current at code 21 from 1.62 to
+       1.98 V) at every corner, row tail_supply. tail_loop bench: rows
+       tail_loop_pm, tail_startup, tail_settle and tail_headroom at every
+       corner. lock bench: supply_pushing_pct_per_v, row supply_pushing.
+   * - 2
+     - A -0.97% residual and a -2% drift at -40 C put 4 f0 at 3.106 GHz,
+       and a 5.2% reach then ends at 3.267 GHz, below 3.30 GHz, so the
+       3.10 and 3.30 GHz runs of a part trimmed once cannot be skipped.
+     - high
+     - The trim-once runs at 3.10 and 3.30 GHz are made at every corner
+       and printed, and a miss is listed. They need a drift within ±1%,
+       stated beside the ±2% that the 3.20 GHz run needs.
+     - trim_once bench at ss_hot, ss_cold, ff_hot and fs_hot: rows
+       trim_once_3g20 and trim_once_drift, figures trim_once_3g10 and
+       trim_once_3g30 (datasheet, section 9).
+   * - 3
+     - f(63) at ss_cold (816 MHz) and f(0) at ff_hot (815 MHz) leave a
+       ratio of 1.001 against the 1.128 that trim_room needs, and the
+       replica alone gives about 1.09.
+     - high
+     - The ratio is a budget of its own, closed at the source of the
+       spread by the reference's resistor and temperature law, with the
+       DAC's base kept at 48 units.
+     - lock bench: f_code00_mhz, f_code63_mhz and room_pct at every
+       corner, row trim_room. `make mc-ss-cold` and `make mc-ff-hot`
+       record ten mismatch samples at each end of the trim range in
+       runs/lock_mc_ss_cold.csv and runs/lock_mc_ff_hot.csv.
+   * - 4
+     - A fitted half-width of 5.2% at fs_hot with 0.4% of centring error
+       leaves 4.8% of reach, and over a 5.5 to 8% spread of the half-width
+       a single test-mode correction leaves about ±0.45% of centring error.
+     - medium
+     - The injection budget becomes at least 5.6% fitted at fs_hot and at
+       most 7.5% at every corner (7.0% at tt). It belongs to the injection
+       and is not built yet.
+     - lock bench: fit_halfwidth_pct and mode_shift_pct at every corner.
+       The budget's rows are not built yet and stand in signoff/pending.
+   * - 5
+     - A search is seven 46 ns runs (about 175 CPU seconds), and the
+       trim-once runs add 870 to 1220 CPU seconds over four corners, on a
+       CI already near 30 minutes.
+     - medium
+     - The trim-once bench is skipped at tt, where the lock bench's own
+       runs serve, and the time is bought back in the adler and lock_mc
+       benches.
+     - Every bench prints its CPU time, and the README gives the CI time
+       on 8 cores with each bench's CPU.
