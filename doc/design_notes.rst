@@ -395,3 +395,49 @@ An operating point repeated at -40, 27 and 85 C inside the reference
 bench's control block gave unit ratios of 0.836 and 1.142 at tt, where
 separate runs and transients gave 0.877 and 1.098. The cause was not
 found, so the bench takes the ratios from three transients.
+
+33. Unit current following the supply
+-------------------------------------
+
+The unit current rose 3.1% from 1.62 to 1.98 V at tt, about half of it from
+channel-length modulation in M5, whose drain follows vdd while M1's does
+not, and half in the multiplier, where M2's and M3's drains move and M4's
+does not. lvt cascodes now hold M1, M2 and M5 at one drain level of 0.31 to
+0.42 V, a PMOS cascode holds M3 near 0.5 V, and the mirror went to W=80
+L=20. The unit moves 0.22 to 0.31% over the supply range at the five
+corners.
+
+34. Reference that never started with its PMOS cascode on vbp
+-------------------------------------------------------------
+
+With M3c's gate on vbp the reference stayed off: at power-up vbp sits near
+vdd, so M3c was off and vbn could not rise. M3c now has its own bias vcp from
+a PMOS diode fed by a copy of the loop current, and the start-up pulls vcp
+down until the loop is biased.
+
+35. NMOS cascodes gated by vbn
+------------------------------
+
+With the cascodes' gates on vbn, M2 was left with 41 mV of Vds and the unit
+current fell 16%, because an lvt Vgs of about 0.5 V takes nearly all of vbn.
+The cascodes take a separate bias vcn from an lvt diode at their own current
+density sitting on a poly resistor that carries a copy of the loop current,
+so that the cascoded drains stay near 0.35 V at every corner rather than
+rising from 0.34 V at ss_cold to 0.55 V at fs_hot.
+
+36. Temperature law moved by the cascodes
+-----------------------------------------
+
+Without the supply's channel-length modulation the unit's ratios at -40 and
+85 C became alike at every corner (0.873 and 1.099 with the old resistor
+split), which moved the fast corners by more than 0.005. The split between
+poly and n-diffusion was retuned to about equal shares, which holds the
+ratios within 0.0041 of their earlier values.
+
+37. Cascode on the diode side of the PMOS mirror
+------------------------------------------------
+
+A cascode on M4, which would have given M3 and M4 equal Vds, had only 26 mV
+above Vdsat at fs_hot, because a cascoded diode leaves about one lvt
+threshold less Vdsat. It was dropped, and M3's cascode alone holds the
+mirror.
