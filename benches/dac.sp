@@ -133,7 +133,7 @@ while code < 64
   alter rhold3 = 1m
   op
   let itail[code] = i(vring)/4
-  let idac[code] = @m.xdac.xmdiode.msky130_fd_pr__nfet_01v8[id]
+  let idac[code] = @m.xdac.xmref.msky130_fd_pr__nfet_01v8[id]
   let isupply[code] = i(vmeas)
   let vtail_level[code] = v(vtail)
   alter rhold0 = 1e12
@@ -142,6 +142,47 @@ while code < 64
   alter rhold3 = 1e12
   let code = code + 1
 end
+
+* ------------------------------------------------------------------------------
+* Tail current over the supply at code 21
+* ------------------------------------------------------------------------------
+
+* Each supply is solved balanced and then with the tail nodes held at the
+* balanced level plus the offset from code 32. The bit drivers and the test
+* pin follow the supply.
+setplot const
+let supply = vector(5)*0.09 + 1.62
+let itail_supply = vector(5)
+let idac_supply = vector(5)
+let k = 0
+while k < 5
+  let level_now = supply[k]
+  alter vdd dc = $&level_now
+  alter vtest dc = $&level_now
+  alter vbit0 dc = 0
+  alter vbit1 dc = $&level_now
+  alter vbit2 dc = 0
+  alter vbit3 dc = $&level_now
+  alter vbit4 dc = 0
+  alter vbit5 dc = $&level_now
+  op
+  let level = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4 + $offset
+  alter vhold dc = $&level
+  alter rhold0 = 1m
+  alter rhold1 = 1m
+  alter rhold2 = 1m
+  alter rhold3 = 1m
+  op
+  let itail_supply[k] = i(vring)/4
+  let idac_supply[k] = @m.xdac.xmref.msky130_fd_pr__nfet_01v8[id]
+  alter rhold0 = 1e12
+  alter rhold1 = 1e12
+  alter rhold2 = 1e12
+  alter rhold3 = 1e12
+  let k = k + 1
+end
+alter vdd dc = $&vdd_level
+alter vtest dc = $&vdd_level
 
 * Figures
 let steps = itail[1,63] - itail[0,62]
@@ -164,6 +205,16 @@ print idac0_ua
 print idac32_ua
 print idac63_ua
 print power_uw
+
+* Tail current at code 21 over 1.62 to 1.98 V, and the DAC's own share of its spread
+let itail_supply_ua = itail_supply*1e6
+let tail_supply_pct = 100*(maximum(itail_supply) - minimum(itail_supply))/itail_supply[2]
+let dac_supply_pct = 100*(maximum(idac_supply) - minimum(idac_supply))/idac_supply[2]
+let tail_slope_pct_v = 100*(itail_supply[4] - itail_supply[0])/(itail_supply[2]*0.36)
+print itail_supply_ua
+print tail_supply_pct
+print dac_supply_pct
+print tail_slope_pct_v
 
 * Mean tail current and vtail per code, for the model's f0 law
 let itail_ua = itail*1e6
