@@ -53,7 +53,7 @@ cw_on3   on3    0  3f
 * The start-up and the loop gain are taken with stage 0 shorted, so that the
 * ring stays at its balanced point and a 12 us run needs no ps steps. The short
 * moves no DC level and leaves every gate on vtail in place.
-rhold  op0    on0  100
+rshort op0    on0  100
 
 * the search's start kick
 .ic v(op0)={0.9 * vdd} v(on0)={0.5 * vdd}
@@ -166,7 +166,7 @@ alter @vdd[pwl] = [ 0 $&vdd_level 1u $&vdd_level ]
 alter @vtrim0[pwl] = [ 0 $&vdd_level 1u $&vdd_level ]
 alter @vtrim2[pwl] = [ 0 $&vdd_level 1u $&vdd_level ]
 alter @vtrim4[pwl] = [ 0 $&vdd_level 1u $&vdd_level ]
-alter rhold = 1e12
+alter rshort = 1e12
 save v(vtail) v(op0) v(on0)
 tran 10p 46n
 let ring = v(op0) - v(on0)
@@ -176,22 +176,24 @@ if swing_max < 0.1
   quit 1
 end
 
-* vtail averaged over each ring period, which removes its ripple at 2 f0
-let periods = 60
+* vtail averaged over each ring period, which removes its ripple at 2 f0. The
+* count of whole periods comes from ten of them, so that no measure runs past
+* the last crossing.
+meas tran first when ring=0 rise=2
+meas tran tenth when ring=0 rise=12
+let periods = floor((46n - first)/((tenth - first)/10)) - 1
 let period_mean = vector(periods)
 let ends = vector(periods)
 let count = 0
-let k = 1
+let k = 2
 while k < periods
   meas tran start when ring=0 rise=$&k
   let next = k + 1
   meas tran stop when ring=0 rise=$&next
-  if stop > start
-    meas tran level avg v(vtail) from=$&start to=$&stop
-    let period_mean[count] = level
-    let ends[count] = stop
-    let count = count + 1
-  end
+  meas tran level avg v(vtail) from=$&start to=$&stop
+  let period_mean[count] = level
+  let ends[count] = stop
+  let count = count + 1
   let k = k + 1
 end
 
