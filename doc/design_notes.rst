@@ -5,7 +5,7 @@
 Klokvier design notes
 =====================
 
-Each failure below was met in a simulation of the first cut. The note gives
+Each failure below was met in a simulation of the design. The note gives
 what was seen, its cause and the fix that the design now carries.
 
 1. Injection far outside the linear regime
@@ -441,3 +441,73 @@ A cascode on M4, which would have given M3 and M4 equal Vds, had only 26 mV
 above Vdsat at fs_hot, because a cascoded diode leaves about one lvt
 threshold less Vdsat. It was dropped, and M3's cascode alone holds the
 mirror.
+
+38. Tail mirror following the supply
+------------------------------------
+
+At tt and a fixed code the ring current rose 6.2% from 1.62 to 1.98 V,
+because the tails' drain voltage, the ring's tail node, follows vdd while
+the DAC's diode sat at its own Vgs. The mirror's reference device (Mref) now
+carries the DAC current at the drain voltage of a replica half-stage
+(Mload, Mpair and Mcopy), and an error amplifier drives vtail so that no
+current flows in Rsense between Mref's drain and the replica's tail node.
+With the cascoded reference (section 33) the tail current at code 21 moves
+0.43% at tt and 0.45% at ff_hot from 1.62 to 1.98 V.
+
+39. Replica loop's input pair in triode
+---------------------------------------
+
+A pfet_01v8 input pair, whose threshold is near 1 V at the slow corners,
+left the amplifier's source with 0.12 V of Vds at tt with its inputs at the
+tail level, and the operating point did not converge without nodesets. An
+lvt pair in weak inversion keeps the source above 100 mV of margin and
+converges without help.
+
+40. Positive feedback through the replica's tail unit
+-----------------------------------------------------
+
+With the replica's tail unit on vtail, the path from vtail through Mcopy and
+rep_tail back to the amplifier's other input had a gain of about 50, which
+cut the return ratio to 17 dB and made the phase margin meaningless. Mcopy
+is biased from vbp through its own mirror, which removes the path, and the
+loop gain rose to 30 to 35 dB.
+
+41. Replica loop too slow for the search
+----------------------------------------
+
+With a crossing of 12 to 20 MHz vtail took 38 to 39 ns to settle after the
+search run's start kick, past the search's read window from 30 ns. The
+amplifier went to 49 uA with a wider lvt pair and rep_tail got 1.6 pF, so
+that the pole on Mref's drain stays above the crossing. The crossing is 38
+to 44 MHz and vtail settles in 15.6 to 22.6 ns.
+
+42. Slow start of the replica loop at ss_cold
+---------------------------------------------
+
+After a supply ramp the loop took 8.4 us at ss_cold, because with dac_out
+and rep_tail near vdd the input pair is off and a small start-up device
+charged vtail alone. Mstart went to W=1 L=1, which starts the loop in
+1.2 to 2.2 us and leaks under 1 nA once dac_out has fallen.
+
+43. Mismatch of the DAC current through the amplifier's offset
+--------------------------------------------------------------
+
+The amplifier's offset appears across Rsense as a current that Mref does not
+copy, so the sigma of the DAC current at code 0 rose from about 0.15 to
+0.6 uA in ten samples, while the DAC stays monotonic. A larger Rsense or a
+larger input pair would cut it, but each lowers the pole on Mref's drain
+below the loop's crossing, which the settling before 30 ns needs.
+
+44. f0 following the supply at a fixed tail current
+---------------------------------------------------
+
+With the tail current held, f0 still rises with vdd. On the extracted core
+at tt f0 at a fixed tail current rose 2.8% from 1.62 to 1.98 V (7.7%/V). On
+the schematic ring with ideal tail sources it rose 1.5%, and 1.8% without
+the injectors. With ideal tails, no injectors and the pairs' bodies tied to
+their sources it did not move (1174.818 to 1174.819 MHz). The body effect of
+the pair devices, whose sources sit on the tail node that follows vdd,
+therefore causes the part that ideal tails leave, and the tail units' own
+output conductance the rest. The tail current would have to fall about 2.4%
+over the supply range to cancel it, which the tail supply row (1%) does not
+allow.
