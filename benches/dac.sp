@@ -63,8 +63,8 @@ xring  vdd ring_vss vtail g0 g1 g2 g3 op0 on0 op1 on1 op2 on2 op3 on3 ring_core
 * At its balanced DC point the ring holds its tail nodes about 0.1 V below
 * their running mean, which reads the tail current low, most at ss_cold where
 * the tails are near triode. A transient at code 32 measures that offset. Each
-* code is then solved twice: balanced, and with the four tail nodes held at the
-* balanced level plus the offset. The holds are open (1 Tohm) otherwise.
+* code is then solved with the four tail nodes held at the balanced level plus
+* the offset. The holds are open (1 Tohm) otherwise.
 rhold0 xring.tail0 hold 1e12
 rhold1 xring.tail1 hold 1e12
 rhold2 xring.tail2 hold 1e12
@@ -109,8 +109,37 @@ set offset = "$&offset"
 let tail_offset_mv = $offset*1e3
 print tail_offset_mv
 
+* Balanced tail level at nine codes. Every operating point of the loop needs
+* gmin stepping, so each code is solved once, held at the level interpolated
+* between these, which is smooth in the code to under a millivolt.
+setplot const
+let anchor = vector(9)*8
+let anchor[8] = 63
+let anchor_level = vector(9)
+let k = 0
+while k < 9
+  let rest = anchor[k]
+  let bit = 0
+  while bit < 6
+    if rest - 2*floor(rest/2) > 0.5
+      alter vbit$&bit dc = 0
+    else
+      alter vbit$&bit dc = $&vdd_level
+    end
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  op
+  let anchor_level[k] = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4 + $offset
+  let k = k + 1
+end
+
 * Code sweep, its counters in the const plot that every operating point sees
 setplot const
+alter rhold0 = 1m
+alter rhold1 = 1m
+alter rhold2 = 1m
+alter rhold3 = 1m
 let code = 0
 while code < 64
   let rest = code
@@ -124,24 +153,24 @@ while code < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  op
-  let level = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4 + $offset
+  let segment = floor(code/8)
+  if segment > 7
+    let segment = 7
+  end
+  let fraction = (code - anchor[segment])/(anchor[segment + 1] - anchor[segment])
+  let level = anchor_level[segment] + fraction*(anchor_level[segment + 1] - anchor_level[segment])
   alter vhold dc = $&level
-  alter rhold0 = 1m
-  alter rhold1 = 1m
-  alter rhold2 = 1m
-  alter rhold3 = 1m
   op
   let itail[code] = i(vring)/4
   let idac[code] = @m.xdac.xmref.msky130_fd_pr__nfet_01v8[id]
   let isupply[code] = i(vmeas)
   let vtail_level[code] = v(vtail)
-  alter rhold0 = 1e12
-  alter rhold1 = 1e12
-  alter rhold2 = 1e12
-  alter rhold3 = 1e12
   let code = code + 1
 end
+alter rhold0 = 1e12
+alter rhold1 = 1e12
+alter rhold2 = 1e12
+alter rhold3 = 1e12
 
 * ------------------------------------------------------------------------------
 * Tail current over the supply at code 21

@@ -11,9 +11,24 @@ ring free-runs near 800 MHz. Each stage's tail node takes the 3.2 GHz input
 through a common-source injector, AC-coupled by a MIM capacitor, with stages
 0 and 2 on the positive input and 1 and 3 on the negative one, so every
 switching event sees the fourth harmonic at the same phase. A 6-bit PMOS
-current DAC, fed by a beta-multiplier reference, sets the free-running
-frequency f0. In the test mode (pin test high) the injectors are off, and a
-tester trims the ring's f0 to 800 MHz, which centres the locking band.
+current DAC, fed by a cascoded beta-multiplier reference, sets the
+free-running frequency f0, and its current reaches the ring's tails through
+a mirror whose reference device sits in a replica half-stage, regulated by
+an error amplifier, so that the tail current follows the code and not the
+supply. In the test mode (pin test high) the injectors are off, and a tester
+trims the ring's f0 to 800 MHz, which centres the locking band.
+
+```
+  inp, inn ───────────────► inject_bias ◄─────────── test
+                            (input MIMs, gate resistors, test switch)
+                                  │ g0..g3
+  bias_ref ──vbp──► trim_dac ──vtail──► ring_core ──► out_buffer ──► clk_out
+  (beta multiplier)  (DAC, replica            (4 stages,     (stage 0, dummy   │
+                      half-stage, amplifier)   4 injectors)   inputs on 1 to 3)│
+                       ▲ trim[5:0]                                             ▼
+  ref_clk, rst_n, start ──────────────► test_logic: prescaler ÷4 ──► freq_counter
+                                                   └──► count[11:0], done, timeout
+```
 
 The ring core with its injectors is drawn in Magic, and every bench
 simulates its extraction. The reference, the DAC, the injector bias and the
@@ -22,6 +37,13 @@ two-flop Johnson prescaler and a frequency counter in SystemVerilog let the
 tester read f0 against a 100 MHz reference, and a real-number model in
 Verilator runs the tester's search and the lock band in a fraction of a
 second.
+
+The main results are given in the table below, at the lock's five corners:
+tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss,
+1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 85 C, low passives) and
+fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). RESULTS_RUN
+
+RESULTS_TABLE
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 electrical characteristics with the run behind each figure, the trim
@@ -51,8 +73,10 @@ targets below serve the design work and are too long for CI.
 | `make extract`          | extracts the core as the sign-off does (build/extracted/)         |
 | `make law CORNER=tt`    | f0 and tail current over eleven codes at one corner               |
 | `make sweep`            | edge transients at every corner, recorded in runs/band_sweep.csv  |
-| `make mc-ff-cold`       | ten mismatch samples at ff_cold, recorded in runs/lock_mc_ff_cold.csv |
+| `make mc-ss-cold`       | ten mismatch samples at ss_cold, recorded in runs/lock_mc_ss_cold.csv |
+| `make mc-ff-hot`        | ten mismatch samples at ff_hot, recorded in runs/lock_mc_ff_hot.csv |
 | `make f0-table`         | the model's f0 table at every corner, recorded in runs/f0_table.csv |
+| `make f0-temperature`   | f0 at code 21 from -40 to 85 C at 1.62 and 1.98 V, recorded in runs/f0_temperature.csv |
 | `make plots`            | the datasheet's plots in doc/plots, from the records in runs/     |
 | `make model`, `make logic` | the model bench and the logic bench in Verilator (build/)      |
 | `make flow`             | the stock OpenROAD flow of the test logic (build/flow)            |
