@@ -133,10 +133,11 @@ NOTE  ?=
 f0-temperature: netlist venv extract
 	$(PYTHON) benches/f0_temperature.py --label $(LABEL) --note "$(NOTE)" --out $(BUILD)/f0_temperature --core $(CORE)
 
-# Datasheet plots: the band and f0 from the records in runs/, the locked
-# waveform from the main run, and the layout
+# Datasheet plots: f0 against temperature from its record in runs/, the
+# locked waveform from the main run, and the layout. The band and f0 plots
+# take --sweep and --f0 once those records are made again.
 plots: venv main layout-png
-	$(PYTHON) benches/plots.py --sweep runs/band_sweep.csv --f0 runs/f0_table.csv --temperature runs/f0_temperature.csv --out doc/plots
+	$(PYTHON) benches/plots.py --temperature runs/f0_temperature.csv --out doc/plots
 
 # Extracted ring core, as signoff simulates it
 extract: $(CORE)

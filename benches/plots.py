@@ -135,14 +135,16 @@ def f0_temperature_plot(record, png):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the recorded runs.")
-    parser.add_argument("--sweep", default="runs/band_sweep.csv")
-    parser.add_argument("--f0", default="runs/f0_table.csv")
+    parser.add_argument("--sweep", help="the edge sweep record (make sweep), for the band plot")
+    parser.add_argument("--f0", help="the model's f0 table record (make f0-table), for the f0 plot")
     parser.add_argument("--temperature", default="runs/f0_temperature.csv")
     parser.add_argument("--out", default="doc/plots")
     options = parser.parse_args()
     Path(options.out).mkdir(parents=True, exist_ok=True)
-    band_plot(options.sweep, Path(options.out) / "band_amplitude.png")
-    f0_plot(options.f0, Path(options.out) / "f0_code.png")
+    if options.sweep:
+        band_plot(options.sweep, Path(options.out) / "band_amplitude.png")
+    if options.f0:
+        f0_plot(options.f0, Path(options.out) / "f0_code.png")
     f0_temperature_plot(options.temperature, Path(options.out) / "f0_temperature.png")
 
 

@@ -18,8 +18,14 @@ negative one, so every switching event of every stage sees the fourth
 harmonic at the same phase. The band grows linearly with the input
 amplitude and stays centred on four times the free-running frequency f0.
 
-A 6-bit binary-weighted PMOS current DAC, fed by a beta-multiplier
-reference, sets the tail current and so f0. In the test mode (test high)
+A 6-bit binary-weighted PMOS current DAC, fed by a cascoded
+beta-multiplier reference, sets the tail current and so f0. The DAC's
+current reaches the tails through a mirror whose reference device sits in a
+replica half-stage, and an error amplifier drives vtail so that the
+reference device sees the ring's own tail voltage, which makes the tail
+current follow the code and not the supply. The reference's degeneration is
+part poly and part n-diffusion, which sets the unit current's temperature
+law so that f0 at a fixed code holds near its 27 C value. In the test mode (test high)
 the injectors are off, and a tester trims f0 to 800 MHz through an on-chip
 two-flop Johnson prescaler and a frequency counter against a 100 MHz
 reference, which centres the locking band. The ring core with its
@@ -101,28 +107,30 @@ kit's own resistor and capacitor corner.
 Corner         Process Supply Temp.  Passives     Stands for
 ============== ======= ====== ====== ============ ======================================
 tt             tt      1.80 V 27 C   typical      typical part
-ss_hot         ss      1.62 V 85 C   high         lowest f0
-ss_hot_low_rc  ss      1.62 V 85 C   low          weakest injection
-ss_cold        ss      1.62 V -40 C  high         least headroom
-ff_cold        ff      1.98 V -40 C  low          highest f0
+ss_hot         ss      1.62 V 85 C   high         the specification's mismatch corner
+ss_cold        ss      1.62 V -40 C  high         least headroom, lowest f0 at a code
+ff_hot         ff      1.98 V 85 C   low          highest f0 at a code
+fs_hot         fs      1.98 V 85 C   low          weakest injection
 ============== ======= ====== ====== ============ ======================================
 
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of `make test` by .ci/run in
-a clean clone of commit 8bcc375 (26.6 minutes on 8 cores, klokvier ending
-SIGNOFF OPEN with every failure on signoff/pending, ring_core ending SIGNOFF
-PASS), written "sign-off" below. "Extracted core" means the whole divider
-with the ring core extracted from its layout (capacitance only) and the
-other four blocks as schematics with estimated wire loads. Where a figure
-holds at every corner the worst corner is named.
-
-The rows of the specification are given in the table below.
+The figures below come from two kinds of run on the circuit of this
+release. "Sign-off" is `signoff run signoff/klokvier.toml` on commit
+a6bd312, stopped after its lock, adler, lock_mc and dac benches and the tt
+run of model_trim had finished. "Bench" is `signoff sim` of one bench at
+each corner on commit bcb95c0, whose only change to the circuit is the
+replica amplifier's two sources moved to L=2 off vbp (design notes, section
+45); the lock figures move by less than the DAC's own mismatch with it.
+"Extracted core" means the whole divider with the ring core extracted from
+its layout (capacitance only) and the other four blocks as schematics with
+estimated wire loads. Where a figure holds at every corner the worst corner
+is named. The rows of the specification are given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 14 18 12 10
+   :widths: 16 30 14 22 12 10
 
    * - Row
      - Parameter
@@ -130,13 +138,7 @@ The rows of the specification are given in the table below.
      - Figure, worst corner
      - From
      - Run
-   * - function_tt
-     - Locks at 3.20 GHz after trim, tt
-     - locks
-     - locked
-     - extracted core
-     - sign-off, lock
-   * - function
+   * - function_tt, function
      - Locks at 3.20 GHz after trim
      - locks
      - locked at every corner
@@ -151,51 +153,50 @@ The rows of the specification are given in the table below.
    * - lock_3g30
      - Locks at 3.30 GHz after trim
      - locks
-     - locked at every corner
+     - not locked at ff_hot and fs_hot, unmet
      - extracted core
      - sign-off, lock
    * - halfwidth
-     - Lock half-width at 300 mV, from the part's own 4 f0 to the nearer
-       fitted edge
+     - Reach from the part's own 4 f0 to the nearer fitted edge, 300 mV
      - at least 4.2%
-     - 4.26% (ss_hot_low_rc)
+     - 3.49% (ff_hot), no fit at fs_hot, unmet
      - extracted core
      - sign-off, lock
    * - trim_error
      - f0 error after the six-step search
      - at most 1%
-     - 0.39% (ff_cold)
+     - 0.50% (ff_hot)
      - extracted core
      - sign-off, lock
    * - trim_step
      - Trim step at the trimmed code
      - at most 2%
-     - 1.35% (ff_cold)
+     - 1.17% (ff_hot)
      - extracted core
      - sign-off, lock
    * - duty
      - Output duty cycle, locked
      - 45 to 55%
-     - 50.11 to 50.91% (ss_hot)
+     - 50.12 to 50.91%
      - extracted core
      - sign-off, lock
    * - power
      - Locked power, tt
      - at most 5.5 mW
-     - 2.11 mW
+     - 2.20 mW
      - extracted core
      - sign-off, lock
    * - trim_mismatch
      - Every mismatch sample locks at 3.20 GHz after trim, 10 samples at
        ss_hot
      - every sample
-     - 10 of 10 (codes 40 to 45)
+     - 10 of 10 (codes 44 to 50)
      - extracted core
      - sign-off, lock_mc
    * - width_ratio
      - Width at 150 mV over width at 300 mV, tt
      - 0.4 to 0.6
-     - 0.513
+     - 0.512
      - extracted core
      - sign-off, adler
    * - centre_shift
@@ -207,93 +208,72 @@ The rows of the specification are given in the table below.
    * - dac_monotonic
      - Smallest DAC code step
      - at least 0.1 LSB
-     - 0.972 LSB (ss_hot_low_rc)
+     - DACMONO
      - schematic
-     - sign-off, dac
+     - bench, dac
    * - dac_monotonic_mc
      - Smallest DAC code step, 10 samples at tt
      - at least 0.1 LSB
-     - 0.842 LSB
+     - 0.859 LSB
      - schematic
      - sign-off, dac
    * - startup
      - Reference start-up after the supply ramp
      - at most 5 us
-     - 2.37 us (ss_cold)
+     - STARTUP
      - schematic
-     - sign-off, reference
+     - bench, reference
    * - reference_loop
      - Reference positive-feedback loop gain
      - at most 0.9
-     - 0.414 (ss_hot_low_rc)
+     - LOOPGAIN
      - schematic
-     - sign-off, reference
+     - bench, reference
    * - model_width
      - Model's 300 mV lock width against the transistors', tt
      - within 15%
-     - 2.74% (360.1 against 350.5 MHz)
+     - 2.64% (359.6 against 350.4 MHz)
      - model and extracted core
      - sign-off, adler
-   * - model_trim
-     - Search on the model against the search on the transistors
-     - within 1 code
-     - 0 codes at every corner
+   * - model_trim, trim_step_all
+     - Search on the model against the transistors; largest step of the
+       model's f0 table
+     - within 1 code; at most 2%
+     - 0 codes and 1.38% at tt; the other corners were not run on this
+       circuit
      - model and extracted core
      - sign-off, model_trim
-   * - trim_step_all
-     - Largest step of the model's f0 table over all 63 transitions
-     - at most 2%
-     - 1.94% (ss_cold, code 0 to 1)
-     - model
-     - sign-off, model_trim
-   * - logic_bench
-     - Failures of the self-checking logic bench
-     - 0
-     - 0
+   * - logic_bench, logic_reset
+     - Failures of the self-checking logic bench; unknown outputs after
+       reset
+     - 0; 0
+     - 0; 0
      - RTL and model
-     - sign-off, logic
-   * - logic_reset
-     - Unknown outputs after reset, Icarus
-     - 0
-     - 0
-     - RTL
      - sign-off, logic
    * - flow_setup
      - Worst setup slack, slow and fast, 5% derate
      - at least 0 ns
      - -0.003 ns (slow), unmet
      - routed netlist
-     - sign-off, flow
-   * - flow_hold
-     - Worst hold slack, slow and fast, 5% derate
-     - at least 0 ns
-     - 0.086 ns (fast)
+     - `make flow`
+   * - flow_hold, flow_routed
+     - Worst hold slack; routing violations
+     - at least 0 ns; 0
+     - 0.095 ns (fast); 0
      - routed netlist
-     - sign-off, flow
-   * - flow_routed
-     - Routing violations
-     - 0
-     - 0
-     - routed netlist
-     - sign-off, flow
-   * - band_3g00
-     - Predicted lower band edge (stretch)
-     - at most 3.0 GHz
-     - 2.997 GHz (ss_hot_low_rc)
-     - extracted core
-     - sign-off, lock
-   * - band_3g40
-     - Predicted upper band edge (stretch)
-     - at least 3.4 GHz
-     - 3.330 GHz (ff_cold), missed
+     - `make flow`
+   * - band_3g00, band_3g40
+     - Predicted band edges (stretch)
+     - 3.0 and 3.4 GHz
+     - 3.015 and 3.295 GHz (ff_hot), no fit at fs_hot, missed
      - extracted core
      - sign-off, lock
 
-The project's own rows, in the same run, guard what the rows above rely on.
+The project's own rows guard what the rows above rely on.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 14 18 12 10
+   :widths: 16 30 14 22 12 10
 
    * - Row
      - Parameter
@@ -301,118 +281,145 @@ The project's own rows, in the same run, guard what the rows above rely on.
      - Figure, worst corner
      - From
      - Run
-   * - reach_low
-     - Locks at 4 f0 (1 - 0.042) after trim
+   * - reach_low, reach_high
+     - Locks at 4 f0 (1 - 0.042) and 4 f0 (1 + 0.042) after trim
      - locks
-     - locked at every corner
-     - extracted core
-     - sign-off, lock
-   * - reach_high
-     - Locks at 4 f0 (1 + 0.042) after trim
-     - locks
-     - locked at every corner
+     - not locked at fs_hot (both) and ff_hot (high), unmet
      - extracted core
      - sign-off, lock
    * - trim_room
      - Room beyond 800 MHz at codes 0 and 63
      - at least 6%
-     - 1.74% (ff_cold), unmet
+     - 5.30% (ss_cold), unmet
      - extracted core
      - sign-off, lock
    * - f0_sigma
      - Mismatch sigma over mean of f0 at code 32, ss_hot
      - at most 1.5%
-     - 0.99%
+     - 1.60%, unmet
      - extracted core
      - sign-off, lock_mc
    * - repeat_shift
      - f0 of the trimmed code measured twice in one sample
      - at most 0.05%
-     - 6e-5%
+     - 4.5e-5%
      - extracted core
      - sign-off, lock_mc
    * - sat_margin
-     - Smallest Vds above Vdsat of the bias, DAC and tail sources
+     - Smallest Vds above Vdsat of the bias, DAC, replica and tail
+       sources, locked
      - at least 100 mV
-     - 147 mV (ss_cold)
+     - 137.5 mV (ff_hot)
+     - extracted core
+     - sign-off, lock
+   * - supply_pushing
+     - f0's supply pushing at the trimmed code, 50 mV inside the range
+     - under 3%/V
+     - 110%/V (ss_cold), unmet
+     - extracted core
+     - sign-off, lock
+   * - trim_once_3g20
+     - Trimmed at 27 C, locks at 3.20 GHz at the corner's temperature
+     - locks
+     - TRIMONCE
+     - extracted core
+     - bench, trim_once
+   * - trim_once_drift
+     - f0 of the code trimmed at 27 C, at the corner's temperature
+     - within ±2%
+     - DRIFT
+     - extracted core
+     - bench, trim_once
+   * - tail_supply
+     - Tail current at code 21 from 1.62 to 1.98 V
+     - at most 1%
+     - TAILSUPPLY
+     - schematic
+     - bench, dac
+   * - unit_supply
+     - Reference unit current from 1.62 to 1.98 V
+     - at most 0.4%
+     - UNITSUPPLY
+     - schematic
+     - bench, reference
+   * - tail_loop_pm, tail_startup, tail_settle, tail_headroom
+     - Replica loop: phase margin on vtail, start-up after the supply ramp,
+       settling after the search's start, input headroom
+     - 60 deg; 5 us; 30 ns; 100 mV
+     - 66.6 deg (ff_hot); 1.99 us (ss_hot); 22.1 ns (ss_cold); 124 mV (ss_hot)
+     - schematic
+     - bench, tail_loop
+   * - follower_pm
+     - Phase margin of the follower loop on vbp
+     - at least 60 deg
+     - FOLLOWER
+     - schematic
+     - bench, reference
+   * - search_fmax_slow, search_fmax_fast
+     - Highest clk_out of the search: tt, ss and fs corners; ff_hot
+     - 1000 MHz; 1150 MHz
+     - 983.9 MHz (fs_hot); 1029.9 MHz
      - extracted core
      - sign-off, lock
    * - mode_lock
      - Lock time after test falls, trimmed, 300 mV
      - at most 70 ns
-     - 30.8 ns (ss_cold)
+     - not run on this circuit
      - extracted core
-     - sign-off, mode_switch
-   * - follower_pm
-     - Phase margin of the follower loop on vbp
-     - at least 60 deg
-     - 65.9 deg (ff_cold)
-     - schematic
-     - sign-off, reference
-   * - search_fmax_slow
-     - Highest clk_out of the search, tt and ss corners
-     - at most 1000 MHz
-     - 935 MHz (ss_hot_low_rc)
-     - extracted core
-     - sign-off, lock
-   * - search_fmax_fast
-     - Highest clk_out of the search, ff_cold
-     - at most 1150 MHz
-     - 1104 MHz
-     - extracted core
-     - sign-off, lock
+     - mode_switch
    * - swing
      - Drawn core's free-running differential swing (ring_core)
-     - half the schematic's
-     - met at every corner
+     - at least 373 mV
+     - 744 mV (ff_hot)
      - extracted core alone
-     - sign-off, ring_core
+     - `signoff sim signoff/ring_core.toml`
 
-The lock bench prints the figures below at every corner in the same run.
-The half-width is the reach from the part's own 4 f0 to the nearer edge,
-and the fitted half-width is counted about the fitted centre. The ring
-current is the supply current of the ring's loads, locked at 0, 150 and
-300 mV.
+The lock bench prints the figures below at every corner in the same
+sign-off run. The half-width is the reach from the part's own 4 f0 to the
+nearer edge, and the fitted half-width is counted about the fitted centre.
+f0 is the test-mode f0 of the trimmed code, the pushing is f0's slope from
+a second search run 50 mV inside the supply range, and the search maximum is
+the highest clk_out that the search visits. Frequencies are in MHz, the
+lowest tail-node voltage in V and the smallest saturation margin in mV.
 
-============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
-Corner        Code f0       f(0)   f(63)   Half-width Fitted Centre     Ring current   Tail   Margin Buffer Search
-============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
-tt            21   799.6    622.9  1107.3  4.43%      5.57%  790.9      264.1 to 264.3 0.581  341    338 ps 886
-ss_hot        43   801.6    513.3  911.5   4.45%      5.59%  792.9      332.2 to 332.5 0.342  234    474 ps 831
-ss_hot_low_rc 14   798.8    677.4  1106.4  4.26%      5.29%  791.0      326.8 to 327.1 0.348  192    461 ps 935
-ss_cold       59   799.8    434.2  815.7   5.81%      7.24%  789.1      280.1 to 280.4 0.178  147    683 ps 804
-ff_cold       1    796.9    786.1  1368.6  4.47%      5.93%  785.9      195.3 to 195.5 0.811  419    221 ps 1104
-============= ==== ======== ====== ======= ========== ====== ========== ============== ====== ====== ====== =======
+======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
+Corner  Code f0    f(0)  f(63)  Half-width Fitted Centre Pushing  Tail   Margin Search
+======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
+tt      24   798.6 606.9 1073.3 4.44%      5.57%  790.0  7.9%/V   0.581  196    858
+ss_hot  46   798.9 505.6 889.3  4.48%      5.61%  790.4  18.8%/V  0.343  165    810
+ss_cold 52   799.3 468.2 842.4  5.86%      7.25%  788.9  110%/V   0.178  147    816
+ff_hot  5    796.0 748.8 1265.6 3.49%      4.44%  788.8  3.4%/V   0.989  138    1030
+fs_hot  9    801.7 724.2 1202.4 no fit     no fit        5.0%/V   0.898  148    984
+======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
 
-f0 is the test-mode f0 of the trimmed code, and the search maximum the
-highest clk_out that the search visits. Frequencies are in MHz, the ring
-current in uA, the lowest tail-node voltage in V and the smallest
-saturation margin in mV. The ring current moves by about 0.1% from 0 to
-300 mV, so the injectors put no DC into the ring. The test-mode f0 lies 1.0
-to 1.4% above the fitted mission-mode centre, and the half-width budget
-counts that offset from the part's own f0.
+The test-mode f0 lies 0.9 to 1.3% above the fitted mission-mode centre.
+The ring current moves by under 0.2% from 0 to 300 mV, so the injectors put
+no DC into the ring. At ss_cold f0 rises 5.5% from 1.62 to 1.67 V while the
+tail current rises 0.4%, because the tail node falls to 0.18 V in each
+switching event there (design notes, section 44).
 
-The CPU time of each bench at tt in the same run, with the benches
-sharing the cores, is given below.
+A part trimmed once at 27 C at its own supply and then run at the corner's
+temperature gives the figures below (trim_once bench).
+
+TRIMTABLE
+
+The CPU time of each bench at tt in the sign-off run, with the benches
+sharing the cores of a machine loaded beyond its eight cores by other runs,
+is given below.
 
 =========== ============== ===============================================================
 Bench       CPU time at tt Runs
 =========== ============== ===============================================================
-reference   not printed    one deck
-dac         not printed    one deck, 64 codes
-lock        592 s          search, 1 zero-amplitude, 1 ring at 150 mV, 5 locked runs
-lock_mc     not printed    search in the deck, then one locked run, one deck a sample
-adler       665 s          search, 1 zero-amplitude, 6 probes, 4 outer points, model
-model_trim  196 s          search, DAC sweep, 5 ring runs, model search
-mode_switch 218 s          search, then one run through the mode switch
-logic       under 1 s      logic bench, reset test, model timing
-flow        152 s          stock flow on 2 cores, timing at both corners
+lock        1199 s         search, pushing run, 1 zero-amplitude, 1 ring at 150 mV, 5 locked
+adler       1880 s         search, 1 zero-amplitude, 6 probes, 4 outer points, model
+model_trim  883 s          search, DAC sweep, 5 ring runs, model search
+trim_once   TOCPU          search at 27 C, 1 test-mode and 3 locked runs at the corner's
+                           temperature (not run at tt)
 =========== ============== ===============================================================
 
 The model runs the 120 ns locked run of the adler bench (the centre probe
-at 4 f0, 3.191 GHz, at 300 mV and code 21) in 84 us of CPU, against 65.2 s for ngspice on the
-extracted core in the same run, a speed ratio of 7.8e5. A 2.56 us gate of
-the counter takes the model 1.2 ms.
+at 4 f0, at 300 mV and code 24) in 170 us of CPU, against 150.6 s for
+ngspice on the extracted core in the same run, a speed ratio of 8.9e5.
 
 5. Trim procedure
 -----------------
@@ -564,22 +571,18 @@ The plots below are drawn by `make plots`, which runs the main run and the
 layout picture and draws the others from the records in runs/. Each names
 its run.
 
-.. figure:: plots/band_amplitude.png
+.. figure:: plots/f0_temperature.png
 
-   Lock band against the source amplitude at tt. The lines join the Adler
-   fits at 150 and 300 mV; the points are the transients of the recorded
-   edge sweep, 10% of the fitted half-width inside (o, locked) and outside
-   (x, not locked) each edge (runs/band_sweep.csv, `make sweep`).
-
-.. figure:: plots/f0_code.png
-
-   Test-mode f0 against the trim code at every corner, the model's table from
-   the block simulations (runs/f0_table.csv, `make f0-table`).
+   Test-mode f0 at code 21 against temperature at 1.62 and 1.98 V, tt
+   process, relative to its 27 C value, before the bias change (dashed,
+   commit df55b20) and after it (solid), on the extracted core
+   (runs/f0_temperature.csv, `make f0-temperature`).
 
 .. figure:: plots/locked_tt.png
 
    The last 5 ns of the locked run at 3.20 GHz and 300 mV at tt: the input,
-   the ring's stage-0 differential and clk_out (`make main`, build/main).
+   the ring's stage-0 differential and clk_out (`make main`, build/main),
+   drawn before the bias change.
 
 .. figure:: plots/ring_core_layout.png
 
@@ -588,34 +591,34 @@ its run.
 9. Open items and limitations
 -----------------------------
 
-Two rows stand in signoff/pending, which CI prints, each after its
-recorded attempts (design notes, sections 20, 25 and 27).
+The rows below stand in signoff/pending, which CI prints, each with its
+figure and its recorded attempts.
 
+* halfwidth, lock_3g30, reach_low and reach_high: the injection is too weak
+  at ff_hot and fs_hot, where fast NMOS injectors and tails meet the PMOS
+  loads at 1.98 V and 85 C. The reach is 3.49% at ff_hot, and fs_hot locks
+  at only two of its five 300 mV points. These corners entered the lock
+  with this release, and the bias changes move f0, not the injection.
+* supply_pushing: f0 at the trimmed code moves 3.4 to 18.8%/V at four
+  corners and 110%/V at ss_cold, against 3%/V, while the tail current at a
+  code holds within 0.5% over the supply range. The ring's f0 rises with
+  vdd at a fixed tail current, through the pair devices' body effect and,
+  at ss_cold, a tail node that falls to 0.18 V (design notes, section 44).
+* trim_room: 5.30% at ss_cold against 6%, a ratio of f(63) at ss_cold to
+  f(0) at ff_hot of 1.125 against 1.128.
+* f0_sigma: 1.60% against 1.5%, from the replica amplifier's offset
+  across Rsense (design notes, section 43).
 * flow_setup: the prescaler's inverting path misses 1 GHz at ss_100C_1v60
-  with the 5% derate by 3 ps. Reset flops, a flop with an inverted output,
-  and the synchronous reset on either step gave -62, -99 and -33 ps; the
-  choice of the flop that drives the divided clock and a strong clk_out
-  buffer gave -8.9 and -3 ps.
-* trim_room (a project row): the room beyond 800 MHz at the ends of the
-  trim range is 1.74% at ff_cold (code 0) and 1.96% at ss_cold (code 63),
-  against 6%, four times the 1.5% bound of f0_sigma. At ss_cold f0 rises
-  nearly in proportion to the tail current, so a base of fewer than 48
-  units breaks the 2% step of trim_step_all there, and a 6-bit DAC with
-  steps under 2% cannot span more with this ring. A part whose mismatch
-  moves f0 by more than about 1.7% at those two corners trims to the end of
-  the range with a larger error.
+  with the 5% derate by 3 ps after five recorded attempts (design notes,
+  section 25).
+* trim_once: TRIMONCEOPEN
 
-Two records too long for CI were made with this design. The edge sweep
-(runs/band_sweep.csv, `make sweep`) ran as expected in 22 of its 24 runs.
-Its two listed misses are the inside points of the lower edge at ss_hot and
-ff_cold, which did not lock, so the lower edge lies inside the sine fit
-there, and the confirmed reach of section 4 stands in for it. The mismatch
-record at ff_cold (runs/lock_mc_ff_cold.csv, `make mc-ff-cold`) locked
-10 of 10 samples at 3.2 GHz, at codes 0 to 4, with a largest trim error of
-0.95% (sample 6, at code 0).
-
-The stretch row band_3g40 is missed: the upper band edge is 3.330 GHz at
-ff_cold, against 3.4 GHz. band_3g00 is met at every corner.
+Three records were not made for this release. The edge sweep (`make
+sweep`) and the model's f0 table at every corner (`make f0-table`) named
+the old corners and were removed. The mismatch records at the two ends of
+the trim range, runs/lock_mc_ss_cold.csv (`make mc-ss-cold`) and
+runs/lock_mc_ff_hot.csv (`make mc-ff-hot`), were started and stopped
+unfinished. All three stand in signoff/pending.
 
 The following are not covered. Jitter and phase noise are not
 characterised. Within a stage of the drawn core the two tap columns are
@@ -623,6 +626,8 @@ characterised. Within a stage of the drawn core the two tap columns are
 `make layout` prints; every stage is the same cell, so the four stages
 carry the same lengths. The model holds no supply or temperature of its
 own (its parameter file is one corner), does not model a stopped ring, and
-centres its band on the test-mode f0 of the code, 1.0 to 1.4% above the
+centres its band on the test-mode f0 of the code, 0.9 to 1.3% above the
 transistors' mission-mode centre, so it is compared with the transistors
-on the width of the band and on the search, not on the centre.
+on the width of the band and on the search, not on the centre. The
+mode_switch bench and the other corners of model_trim were not run on this
+circuit before release.

@@ -511,3 +511,24 @@ therefore causes the part that ideal tails leave, and the tail units' own
 output conductance the rest. The tail current would have to fall about 2.4%
 over the supply range to cancel it, which the tail supply row (1%) does not
 allow.
+
+45. Replica amplifier's sources loading the follower loop
+---------------------------------------------------------
+
+The replica amplifier's source (W=200 L=8) and the replica's tail bias
+(W=40 L=8) took their gates from vbp at the DAC units' length, which nearly
+doubled the gate area on vbp. The follower loop that drives vbp fell to 55
+to 61 degrees, and the reference's unit current still moved by 1% at 12 us,
+so startup read 11.1 us at every corner. Both sources are now at L=2 with
+the same W/L, a sixteenth of the gate area, which gives 2.96 us and 67.9
+degrees at tt.
+
+46. Operating points of the DAC bench
+-------------------------------------
+
+With the replica loop in place every operating point of the whole DAC and
+ring needs gmin stepping, and the DAC bench's 128 operating points took
+about four CPU minutes a run, against under one before. Nodesets, a higher
+iteration limit and other stepping options did not help. The bench now
+solves the balanced tail level at nine codes and each code once, held at
+the level interpolated between them.

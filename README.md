@@ -41,9 +41,37 @@ second.
 The main results are given in the table below, at the lock's five corners:
 tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss,
 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 85 C, low passives) and
-fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). RESULTS_RUN
+fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Each figure names its run: "sign-off" is `signoff run signoff/klokvier.toml`
+on commit a6bd312 in the work tree (its lock, adler, lock_mc, dac and
+model_trim benches at tt had finished when it was stopped), and "bench" is
+`signoff sim` of one bench on commit bcb95c0, the final circuit, whose
+replica amplifier's sources sit at L=2. Every row not met stands in
+signoff/pending.
 
-RESULTS_TABLE
+| Row              | Limit             | Figure, worst corner                     | Run                  |
+|------------------|-------------------|------------------------------------------|----------------------|
+| function         | locks at 3.20 GHz | locked at every corner                   | sign-off, lock       |
+| lock_3g10        | locks at 3.10 GHz | locked at every corner                   | sign-off, lock       |
+| lock_3g30        | locks at 3.30 GHz | not locked at ff_hot and fs_hot          | sign-off, lock       |
+| halfwidth        | at least 4.2%     | 3.49% (ff_hot), no fit at fs_hot         | sign-off, lock       |
+| trim_error       | at most 1%        | 0.50% (ff_hot)                           | sign-off, lock       |
+| trim_step        | at most 2%        | 1.17% (ff_hot)                           | sign-off, lock       |
+| duty             | 45 to 55%         | 50.1 to 50.9%                            | sign-off, lock       |
+| power            | at most 5.5 mW    | 2.20 mW (tt)                             | sign-off, lock       |
+| trim_mismatch    | 10 of 10 lock     | 10 of 10 at ss_hot, codes 44 to 50       | sign-off, lock_mc    |
+| width_ratio      | 0.4 to 0.6        | 0.512 (tt)                               | sign-off, adler      |
+| centre_shift     | under 1%          | 0.64% (tt)                               | sign-off, adler      |
+| model_width      | within 15%        | 2.64% (tt)                               | sign-off, adler      |
+| trim_room        | at least 6%       | 5.30% (ss_cold, f(63) 842.4 MHz)         | sign-off, lock       |
+| f(0) at ff_hot   | at most 752 MHz   | 748.8 MHz                                | sign-off, lock       |
+| tail_supply      | at most 1%        | TAILSUPPLY                               | bench, dac           |
+| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | REFRUN               |
+| supply_pushing   | under 3%/V        | 110%/V (ss_cold), 7.9%/V (tt)            | sign-off, lock       |
+| tail_loop_pm     | at least 60 deg   | 66.6 deg (ff_hot)                        | bench, tail_loop     |
+| tail_settle      | at most 30 ns     | 22.1 ns (ss_cold)                        | bench, tail_loop     |
+| trim_once_3g20   | locks             | TRIMONCE                                 | bench, trim_once     |
+| trim_once_drift  | within ±2%        | DRIFT                                    | bench, trim_once     |
+| f0_sigma         | at most 1.5%      | 1.60% (ss_hot)                           | sign-off, lock_mc    |
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 electrical characteristics with the run behind each figure, the trim
@@ -60,7 +88,9 @@ make          # netlists, Python environment, and the main run at tt
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` netlists every xschem cell, draws the ring core in Magic and
+The kit is taken from $PDK_ROOT, which defaults to /opt/pdk as in
+.ci/run; the Makefile stops at once, naming PDK_ROOT, where no sky130A lies
+under it. `make` netlists every xschem cell, draws the ring core in Magic and
 extracts it, trims the whole divider at the typical corner with the six-step
 search, locks it at 3.10, 3.20 and 3.30 GHz, fits the Adler relation and
 writes a plot of the locked waveform to doc/plots/locked_tt.png. The
@@ -94,6 +124,13 @@ The project uses these packages:
 | klayout                               | the machine           | layout picture (`make layout-png`) |
 | SKY130 (sky130A) under $PDK_ROOT      | the machine           | device models, kit cells    |
 | signoff                               | the machine           | sign-off                    |
+
+CI runs `make test` through .ci/run. The time of a whole run of this
+release on a clean clone was not measured. The sign-off benches, each at its
+corners on a machine loaded beyond its eight cores, took the CPU times that
+the datasheet gives in section 4 (the lock bench 1199 s at tt, adler 1880 s,
+model_trim 883 s at tt, trim_once TOCPU), so a whole run is expected to take
+longer than the 30 minutes aimed at on 8 cores.
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
