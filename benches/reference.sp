@@ -33,6 +33,28 @@ xunit2 ucopy  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1
 * DAC at code 22 (010110); its gates are the follower's load
 xdac   vdd 0 vbp 0 vdd vdd 0 vdd 0 vtail trim_dac
 
+* vtail's own load: the four ring tails at a running tail level and the
+* core's decoupling capacitor. Without it the DAC's replica loop has no
+* dominant pole and rings into vbp.
+vtn    tn     0    0.6
+xtail0 tn vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=48 nf=12
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xtail1 tn vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=48 nf=12
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xtail2 tn vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=48 nf=12
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xtail3 tn vtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=48 nf=12
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xcd    vtail  0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+
 * vbp wire of the top level
 cw_vbp vbp    0    20f
 

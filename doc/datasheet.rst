@@ -120,9 +120,10 @@ The figures below come from two kinds of run on the circuit of this
 release. "Sign-off" is `signoff run signoff/klokvier.toml` on commit
 a6bd312, stopped after its lock, adler, lock_mc and dac benches and the tt
 run of model_trim had finished. "Bench" is `signoff sim` of one bench at
-each corner on commit bcb95c0, whose only change to the circuit is the
-replica amplifier's two sources moved to L=2 off vbp (design notes, section
-45); the lock figures move by less than the DAC's own mismatch with it.
+each corner on the circuit of commit bcb95c0, whose only change to the
+circuit is the replica amplifier's two sources moved to L=2 off vbp (design
+notes, section 45), which leaves the DAC's operating point as it was; the
+reference bench ran with vtail loaded as in section 47 of the design notes.
 "Extracted core" means the whole divider with the ring core extracted from
 its layout (capacitance only) and the other four blocks as schematics with
 estimated wire loads. Where a figure holds at every corner the worst corner
@@ -208,7 +209,7 @@ is named. The rows of the specification are given in the table below.
    * - dac_monotonic
      - Smallest DAC code step
      - at least 0.1 LSB
-     - DACMONO
+     - 0.987 LSB (ss_hot)
      - schematic
      - bench, dac
    * - dac_monotonic_mc
@@ -220,13 +221,13 @@ is named. The rows of the specification are given in the table below.
    * - startup
      - Reference start-up after the supply ramp
      - at most 5 us
-     - STARTUP
+     - 3.25 us (ss_hot)
      - schematic
      - bench, reference
    * - reference_loop
      - Reference positive-feedback loop gain
      - at most 0.9
-     - LOOPGAIN
+     - 0.402 (fs_hot)
      - schematic
      - bench, reference
    * - model_width
@@ -321,25 +322,25 @@ The project's own rows guard what the rows above rely on.
    * - trim_once_3g20
      - Trimmed at 27 C, locks at 3.20 GHz at the corner's temperature
      - locks
-     - TRIMONCE
+     - locked at ss_hot, ss_cold, ff_hot and fs_hot
      - extracted core
      - bench, trim_once
    * - trim_once_drift
      - f0 of the code trimmed at 27 C, at the corner's temperature
      - within ±2%
-     - DRIFT
+     - -2.57% (ss_cold) to +2.04% (fs_hot), unmet
      - extracted core
      - bench, trim_once
    * - tail_supply
      - Tail current at code 21 from 1.62 to 1.98 V
      - at most 1%
-     - TAILSUPPLY
+     - 0.53% (fs_hot)
      - schematic
      - bench, dac
    * - unit_supply
      - Reference unit current from 1.62 to 1.98 V
      - at most 0.4%
-     - UNITSUPPLY
+     - 0.31% (fs_hot)
      - schematic
      - bench, reference
    * - tail_loop_pm, tail_startup, tail_settle, tail_headroom
@@ -352,7 +353,7 @@ The project's own rows guard what the rows above rely on.
    * - follower_pm
      - Phase margin of the follower loop on vbp
      - at least 60 deg
-     - FOLLOWER
+     - 65.9 deg (ff_hot)
      - schematic
      - bench, reference
    * - search_fmax_slow, search_fmax_fast
@@ -401,7 +402,21 @@ switching event there (design notes, section 44).
 A part trimmed once at 27 C at its own supply and then run at the corner's
 temperature gives the figures below (trim_once bench).
 
-TRIMTABLE
+======= ==== =========== =========== ====== ======== ======== ========
+Corner  Code f0 at 27 C f0 at temp. Drift  3.10 GHz 3.20 GHz 3.30 GHz
+======= ==== =========== =========== ====== ======== ======== ========
+ss_hot  47   798.9       806.6       +0.95% locked   locked   locked
+ss_cold 47   798.9       778.4       -2.57% locked   locked   locked
+ff_hot  6    802.9       807.6       +0.59% locked   locked   locked
+fs_hot  10   796.4       812.6       +2.04% free     locked   locked
+======= ==== =========== =========== ====== ======== ======== ========
+
+Frequencies are in MHz. The search and every later run read back the
+temperature that was asked for. The drift misses ±2% at ss_cold and fs_hot,
+and fs_hot misses 3.10 GHz, which needs a drift within ±1% (design review,
+fourth table, finding 2). No one temperature law of the reference holds
+both, because the ring needs more current in the cold at slow PMOS and low
+supply than at fast PMOS (design notes, section 31).
 
 The CPU time of each bench at tt in the sign-off run, with the benches
 sharing the cores of a machine loaded beyond its eight cores by other runs,
@@ -413,7 +428,7 @@ Bench       CPU time at tt Runs
 lock        1199 s         search, pushing run, 1 zero-amplitude, 1 ring at 150 mV, 5 locked
 adler       1880 s         search, 1 zero-amplitude, 6 probes, 4 outer points, model
 model_trim  883 s          search, DAC sweep, 5 ring runs, model search
-trim_once   TOCPU          search at 27 C, 1 test-mode and 3 locked runs at the corner's
+trim_once   696 to 715 s at the other corners          search at 27 C, 1 test-mode and 3 locked runs at the corner's
                            temperature (not run at tt)
 =========== ============== ===============================================================
 
@@ -611,7 +626,10 @@ figure and its recorded attempts.
 * flow_setup: the prescaler's inverting path misses 1 GHz at ss_100C_1v60
   with the 5% derate by 3 ps after five recorded attempts (design notes,
   section 25).
-* trim_once: TRIMONCEOPEN
+* trim_once_drift: a part trimmed once at 27 C drifts -2.57% at ss_cold
+  and +2.04% at fs_hot against ±2%, though it locks at 3.20 GHz at every
+  corner. fs_hot also runs free at 3.10 GHz. Before the bias change the
+  drift at ss_cold was -6.16%.
 
 Three records were not made for this release. The edge sweep (`make
 sweep`) and the model's f0 table at every corner (`make f0-table`) named

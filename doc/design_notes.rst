@@ -532,3 +532,14 @@ about four CPU minutes a run, against under one before. Nodesets, a higher
 iteration limit and other stepping options did not help. The bench now
 solves the balanced tail level at nine codes and each code once, held at
 the level interpolated between them.
+
+47. Reference bench's DAC without its load on vtail
+---------------------------------------------------
+
+The reference bench hangs a DAC at code 22 on vbp as the follower's load,
+with vtail left open. With the replica loop in the DAC, an open vtail has
+no dominant pole, the loop rang at some hundreds of MHz, and the ripple
+reached the unit current through vbp: at fs_hot the unit current moved by
+±0.7% at 10 to 12 us and its start-up read 11.1 us. The bench now loads
+vtail with the four ring tails at a running tail level and the core's
+decoupling capacitor, and the start-up reads 3.0 us there.

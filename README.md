@@ -64,13 +64,13 @@ signoff/pending.
 | model_width      | within 15%        | 2.64% (tt)                               | sign-off, adler      |
 | trim_room        | at least 6%       | 5.30% (ss_cold, f(63) 842.4 MHz)         | sign-off, lock       |
 | f(0) at ff_hot   | at most 752 MHz   | 748.8 MHz                                | sign-off, lock       |
-| tail_supply      | at most 1%        | TAILSUPPLY                               | bench, dac           |
-| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | REFRUN               |
+| tail_supply      | at most 1%        | 0.53% (fs_hot)                           | bench, dac           |
+| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | bench, reference     |
 | supply_pushing   | under 3%/V        | 110%/V (ss_cold), 7.9%/V (tt)            | sign-off, lock       |
 | tail_loop_pm     | at least 60 deg   | 66.6 deg (ff_hot)                        | bench, tail_loop     |
 | tail_settle      | at most 30 ns     | 22.1 ns (ss_cold)                        | bench, tail_loop     |
-| trim_once_3g20   | locks             | TRIMONCE                                 | bench, trim_once     |
-| trim_once_drift  | within ±2%        | DRIFT                                    | bench, trim_once     |
+| trim_once_3g20   | locks             | locked at the four corners but tt        | bench, trim_once     |
+| trim_once_drift  | within ±2%        | -2.57% (ss_cold), +2.04% (fs_hot)        | bench, trim_once     |
 | f0_sigma         | at most 1.5%      | 1.60% (ss_hot)                           | sign-off, lock_mc    |
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
@@ -129,7 +129,7 @@ CI runs `make test` through .ci/run. The time of a whole run of this
 release on a clean clone was not measured. The sign-off benches, each at its
 corners on a machine loaded beyond its eight cores, took the CPU times that
 the datasheet gives in section 4 (the lock bench 1199 s at tt, adler 1880 s,
-model_trim 883 s at tt, trim_once TOCPU), so a whole run is expected to take
+model_trim 883 s at tt, trim_once 696 to 715 s at each of its four corners), so a whole run is expected to take
 longer than the 30 minutes aimed at on 8 cores.
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
