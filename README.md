@@ -41,12 +41,14 @@ second.
 The main results are given in the table below, at the lock's five corners:
 tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss,
 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 85 C, low passives) and
-fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Each figure names its run: "sign-off" is `signoff run signoff/klokvier.toml`
-on commit a6bd312 in the work tree (its lock, adler, lock_mc, dac and
-model_trim benches at tt had finished when it was stopped), and "bench" is
-`signoff sim` of one bench on commit bcb95c0, the final circuit, whose
-replica amplifier's sources sit at L=2. Every row not met stands in
-signoff/pending.
+fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Each figure
+names its run. "Sign-off" is `signoff run signoff/klokvier.toml` on commit
+a6bd312 in the work tree, stopped after its lock, adler, lock_mc and dac
+benches and the tt run of model_trim. "Bench" is `signoff sim` of one bench
+at each corner on the circuit of commit bcb95c0, the final one, whose
+replica amplifier's sources sit at L=2 off vbp. Every row not met stands in
+signoff/pending, and the rows of the injection at ff_hot and fs_hot
+(halfwidth, lock_3g30 and the reach runs) belong to the next piece of work.
 
 | Row              | Limit             | Figure, worst corner                     | Run                  |
 |------------------|-------------------|------------------------------------------|----------------------|
