@@ -240,10 +240,10 @@ is named. The rows of the specification are given in the table below.
      - Search on the model against the transistors; largest step of the
        model's f0 table
      - within 1 code; at most 2%
-     - 0 codes and 1.38% at tt; the other corners were not run on this
-       circuit
+     - 0 codes and 1.38% at tt (sign-off); 0 codes and 1.28% at ff_hot
+       (bench); ss_hot, ss_cold and fs_hot were not run on this circuit
      - model and extracted core
-     - sign-off, model_trim
+     - sign-off and bench, model_trim
    * - logic_bench, logic_reset
      - Failures of the self-checking logic bench; unknown outputs after
        reset
@@ -365,9 +365,10 @@ The project's own rows guard what the rows above rely on.
    * - mode_lock
      - Lock time after test falls, trimmed, 300 mV
      - at most 70 ns
-     - not run on this circuit
+     - 20.5 ns at ff_hot and fs_hot; tt, ss_hot and ss_cold were not run
+       on this circuit
      - extracted core
-     - mode_switch
+     - bench, mode_switch
    * - swing
      - Drawn core's free-running differential swing (ring_core)
      - at least 373 mV
@@ -647,5 +648,5 @@ own (its parameter file is one corner), does not model a stopped ring, and
 centres its band on the test-mode f0 of the code, 0.9 to 1.3% above the
 transistors' mission-mode centre, so it is compared with the transistors
 on the width of the band and on the search, not on the centre. The
-mode_switch bench and the other corners of model_trim were not run on this
-circuit before release.
+mode_switch bench at tt, ss_hot and ss_cold and model_trim at ss_hot,
+ss_cold and fs_hot were not run on this circuit before release.
