@@ -102,6 +102,10 @@ if swing_max - swing_min < 0.2
   quit 1
 end
 set run_tail = "$&run_tail"
+
+* Every operating point of the loop below needs gmin stepping, so the plain
+* Newton attempt is skipped.
+option noopiter
 op
 let balanced_tail = (v(xring.tail0) + v(xring.tail1) + v(xring.tail2) + v(xring.tail3))/4
 let offset = $run_tail - balanced_tail

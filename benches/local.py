@@ -15,12 +15,19 @@ CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxtp_1")
 LEAVES = ("bias_ref", "trim_dac", "inject_bias", "ring_core", "out_buffer")
 LIMITS = divider.ROOT / "signoff" / "klokvier.limits.toml"
+CONFIGURATION = divider.ROOT / "signoff" / "klokvier.toml"
 PASSIVE = {"nom": "typical", "high": "high", "low": "low"}
 
 
 def corners():
     with open(LIMITS, "rb") as stream:
         return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+
+
+def options():
+    """The simulator options that the sign-off gives every run."""
+    with open(CONFIGURATION, "rb") as stream:
+        return tomllib.load(stream)["spice"]["options"]
 
 
 def header(corner):
@@ -36,7 +43,7 @@ def header(corner):
               f".include {MODELS}/corners/{corner['process']}/specialized_cells.spice",
               f".include {MODELS}/rescap/res_{PASSIVE[res]}__cap_{PASSIVE[cap]}.spice",
               f".include {MODELS}/rescap/res_{PASSIVE[res]}__cap_{PASSIVE[cap]}__lin.spice",
-              ".option seed=1 reltol=1e-4", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+              f".option seed=1 {options()}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 
 

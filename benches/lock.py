@@ -1,5 +1,5 @@
 # ==============================================================================
-# lock.py   Trim search, mission run and locked runs at one corner
+# lock.py   Trim search, mission, mode switch and locked runs
 # ==============================================================================
 
 import sys
@@ -7,12 +7,18 @@ import time
 
 import divider
 import klokvier
-from klokvier import fit_three_point, lock_report
+from klokvier import fit_three_point, lock_report, lock_time
 
 LOCKED = {"3g10": 3.10e9, "3g20": 3.20e9, "3g30": 3.30e9}
 REACH = 0.042                      # the half-width a trimmed part relies on, from its own 4 f0
 PUSH_V = 0.05                      # supply step of the pushing run, kept inside 1.62 to 1.98 V
 VDD_MAX = 1.98
+
+# The ring has settled by SETTLE_NS, as in the search. The switch run then
+# holds the 70 ns bound of the mode_lock row, one lock window of 40 ns and
+# 10 ns margin.
+TEST_FALL_NS = divider.SETTLE_NS + 2
+AFTER_NS     = 120
 
 # Current sources whose Vds must stay 100 mV above Vdsat: block instance,
 # cell, model and the terminals that pick them out
@@ -78,6 +84,23 @@ def mission(setup, name, code, fin, amplitude, stop_ns=divider.LOCK_NS, start_ns
             "tail_min_v": min(divider.measured(output, f"tail{k}_min") for k in range(4))}
 
 
+def switch(setup, code):
+    """Test falls with the input on; returns the waves and the time at which the test pin falls."""
+    name = "switch"
+    stop_ns = TEST_FALL_NS + AFTER_NS
+    text = divider.deck(setup, name, code, 1, divider.SOURCE_PEAK, divider.INPUT_HZ, stop_ns, divider.SETTLE_NS,
+                        "v(test)", test_fall_ns=TEST_FALL_NS)
+    text = text.replace(".endc", f"meas tran test_fall when v(test)={setup.vdd / 2} fall=1\n.endc")
+    output = divider.simulate(setup, name, text)
+
+    # The kit buffer delays the source's edge by tens of picoseconds
+    edge_s = divider.measured(output, "test_fall")
+    if not TEST_FALL_NS <= edge_s * 1e9 <= TEST_FALL_NS + 1:
+        raise divider.SimulationError(f"test falls at {edge_s * 1e9:.3f} ns, not within 1 ns of {TEST_FALL_NS} ns")
+    waves = divider.read_waveforms(setup.folder / f"{name}.dat", ("vin", "ring", "clk"))
+    return waves, edge_s
+
+
 def pushed_supply(vdd):
     """The supply of the pushing run: 50 mV up, or down where up leaves the specified range."""
     return round(vdd + PUSH_V if vdd + PUSH_V <= VDD_MAX + 1e-9 else vdd - PUSH_V, 3)
@@ -112,7 +135,8 @@ def measure(setup):
     figure("room_high_pct", room_high)
     figure("room_pct", min(room_low, room_high))
 
-    # Mission mode: zero and half amplitude, three locked frequencies, and the reach from 4 f0
+    # Mission mode: the switch from the test mode, zero and half amplitude, three
+    # locked frequencies, and the reach from 4 f0; the longest run goes first
     fins = LOCKED | {"reach_low": 4 * f0 * (1 - REACH), "reach_high": 4 * f0 * (1 + REACH)}
     jobs = {"mission_0mv": lambda: mission(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0,
                                            divider.SEARCH_NS, divider.SETTLE_NS - 2),
@@ -122,7 +146,15 @@ def measure(setup):
              for name, fin in fins.items()}
     vdd_pushed = pushed_supply(setup.vdd)
     jobs["push"] = lambda: divider.free_running(setup, code, f"push_{code:02d}", vdd=vdd_pushed)
+    jobs = {"switch": lambda: switch(setup, code)} | jobs
     runs = dict(zip(jobs, divider.parallel(jobs.values())))
+
+    # Lock time after the test pin falls
+    waves, edge_s = runs.pop("switch")
+    figure("test_fall_ns", edge_s * 1e9)
+    lock = lock_time(waves, divider.INPUT_HZ, edge_s)
+    figure("lock_ns", lock.time_s * 1e9)
+    figure("mode_phase_deg", lock.phase_deg)
 
     # Supply pushing at the trimmed code, test mode
     f0_pushed = runs.pop("push")

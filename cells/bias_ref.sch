@@ -92,126 +92,12 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l45 sel=true lab=vcas5}
 C {lab_pin.sym} 1620 -70 0 1 {name=l46 sel=true lab=vss}
 C {lab_pin.sym} 1620 -100 0 1 {name=l47 sel=true lab=vss}
 T {copy of M1: 9.6 uA} 1660 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=M6_0 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=M6 W=2 L=8 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -700 0 0 {name=l48 sel=true lab=vbp}
 C {lab_pin.sym} 1620 -730 0 1 {name=l49 sel=true lab=vdd}
 C {lab_pin.sym} 1620 -670 0 1 {name=l50 sel=true lab=vshift}
 C {lab_pin.sym} 1620 -700 0 1 {name=l51 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 1660 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 -700 0 0 {name=M6_1 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2030 -700 0 0 {name=l52 sel=true lab=vbp}
-C {lab_pin.sym} 2070 -730 0 1 {name=l53 sel=true lab=vdd}
-C {lab_pin.sym} 2070 -670 0 1 {name=l54 sel=true lab=vshift}
-C {lab_pin.sym} 2070 -700 0 1 {name=l55 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 2110 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -700 0 0 {name=M6_2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 -700 0 0 {name=l56 sel=true lab=vbp}
-C {lab_pin.sym} 2520 -730 0 1 {name=l57 sel=true lab=vdd}
-C {lab_pin.sym} 2520 -670 0 1 {name=l58 sel=true lab=vshift}
-C {lab_pin.sym} 2520 -700 0 1 {name=l59 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 2560 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 -700 0 0 {name=M6_3 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2930 -700 0 0 {name=l60 sel=true lab=vbp}
-C {lab_pin.sym} 2970 -730 0 1 {name=l61 sel=true lab=vdd}
-C {lab_pin.sym} 2970 -670 0 1 {name=l62 sel=true lab=vshift}
-C {lab_pin.sym} 2970 -700 0 1 {name=l63 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3010 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -700 0 0 {name=M6_4 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3380 -700 0 0 {name=l64 sel=true lab=vbp}
-C {lab_pin.sym} 3420 -730 0 1 {name=l65 sel=true lab=vdd}
-C {lab_pin.sym} 3420 -670 0 1 {name=l66 sel=true lab=vshift}
-C {lab_pin.sym} 3420 -700 0 1 {name=l67 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3460 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3850 -700 0 0 {name=M6_5 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3830 -700 0 0 {name=l68 sel=true lab=vbp}
-C {lab_pin.sym} 3870 -730 0 1 {name=l69 sel=true lab=vdd}
-C {lab_pin.sym} 3870 -670 0 1 {name=l70 sel=true lab=vshift}
-C {lab_pin.sym} 3870 -700 0 1 {name=l71 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3910 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -700 0 0 {name=M6_6 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4280 -700 0 0 {name=l72 sel=true lab=vbp}
-C {lab_pin.sym} 4320 -730 0 1 {name=l73 sel=true lab=vdd}
-C {lab_pin.sym} 4320 -670 0 1 {name=l74 sel=true lab=vshift}
-C {lab_pin.sym} 4320 -700 0 1 {name=l75 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 4360 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4750 -700 0 0 {name=M6_7 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4730 -700 0 0 {name=l76 sel=true lab=vbp}
-C {lab_pin.sym} 4770 -730 0 1 {name=l77 sel=true lab=vdd}
-C {lab_pin.sym} 4770 -670 0 1 {name=l78 sel=true lab=vshift}
-C {lab_pin.sym} 4770 -700 0 1 {name=l79 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 4810 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -700 0 0 {name=M6_8 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5180 -700 0 0 {name=l80 sel=true lab=vbp}
-C {lab_pin.sym} 5220 -730 0 1 {name=l81 sel=true lab=vdd}
-C {lab_pin.sym} 5220 -670 0 1 {name=l82 sel=true lab=vshift}
-C {lab_pin.sym} 5220 -700 0 1 {name=l83 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 5260 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5650 -700 0 0 {name=M6_9 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5630 -700 0 0 {name=l84 sel=true lab=vbp}
-C {lab_pin.sym} 5670 -730 0 1 {name=l85 sel=true lab=vdd}
-C {lab_pin.sym} 5670 -670 0 1 {name=l86 sel=true lab=vshift}
-C {lab_pin.sym} 5670 -700 0 1 {name=l87 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 5710 -710 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=M6_10 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -900 0 0 {name=l88 sel=true lab=vbp}
-C {lab_pin.sym} 1620 -930 0 1 {name=l89 sel=true lab=vdd}
-C {lab_pin.sym} 1620 -870 0 1 {name=l90 sel=true lab=vshift}
-C {lab_pin.sym} 1620 -900 0 1 {name=l91 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 1660 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 -900 0 0 {name=M6_11 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2030 -900 0 0 {name=l92 sel=true lab=vbp}
-C {lab_pin.sym} 2070 -930 0 1 {name=l93 sel=true lab=vdd}
-C {lab_pin.sym} 2070 -870 0 1 {name=l94 sel=true lab=vshift}
-C {lab_pin.sym} 2070 -900 0 1 {name=l95 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 2110 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -900 0 0 {name=M6_12 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 -900 0 0 {name=l96 sel=true lab=vbp}
-C {lab_pin.sym} 2520 -930 0 1 {name=l97 sel=true lab=vdd}
-C {lab_pin.sym} 2520 -870 0 1 {name=l98 sel=true lab=vshift}
-C {lab_pin.sym} 2520 -900 0 1 {name=l99 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 2560 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 -900 0 0 {name=M6_13 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2930 -900 0 0 {name=l100 sel=true lab=vbp}
-C {lab_pin.sym} 2970 -930 0 1 {name=l101 sel=true lab=vdd}
-C {lab_pin.sym} 2970 -870 0 1 {name=l102 sel=true lab=vshift}
-C {lab_pin.sym} 2970 -900 0 1 {name=l103 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3010 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -900 0 0 {name=M6_14 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3380 -900 0 0 {name=l104 sel=true lab=vbp}
-C {lab_pin.sym} 3420 -930 0 1 {name=l105 sel=true lab=vdd}
-C {lab_pin.sym} 3420 -870 0 1 {name=l106 sel=true lab=vshift}
-C {lab_pin.sym} 3420 -900 0 1 {name=l107 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3460 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3850 -900 0 0 {name=M6_15 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3830 -900 0 0 {name=l108 sel=true lab=vbp}
-C {lab_pin.sym} 3870 -930 0 1 {name=l109 sel=true lab=vdd}
-C {lab_pin.sym} 3870 -870 0 1 {name=l110 sel=true lab=vshift}
-C {lab_pin.sym} 3870 -900 0 1 {name=l111 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 3910 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -900 0 0 {name=M6_16 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4280 -900 0 0 {name=l112 sel=true lab=vbp}
-C {lab_pin.sym} 4320 -930 0 1 {name=l113 sel=true lab=vdd}
-C {lab_pin.sym} 4320 -870 0 1 {name=l114 sel=true lab=vshift}
-C {lab_pin.sym} 4320 -900 0 1 {name=l115 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 4360 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4750 -900 0 0 {name=M6_17 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4730 -900 0 0 {name=l116 sel=true lab=vbp}
-C {lab_pin.sym} 4770 -930 0 1 {name=l117 sel=true lab=vdd}
-C {lab_pin.sym} 4770 -870 0 1 {name=l118 sel=true lab=vshift}
-C {lab_pin.sym} 4770 -900 0 1 {name=l119 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 4810 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -900 0 0 {name=M6_18 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5180 -900 0 0 {name=l120 sel=true lab=vbp}
-C {lab_pin.sym} 5220 -930 0 1 {name=l121 sel=true lab=vdd}
-C {lab_pin.sym} 5220 -870 0 1 {name=l122 sel=true lab=vshift}
-C {lab_pin.sym} 5220 -900 0 1 {name=l123 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 5260 -910 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5650 -900 0 0 {name=M6_19 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5630 -900 0 0 {name=l124 sel=true lab=vbp}
-C {lab_pin.sym} 5670 -930 0 1 {name=l125 sel=true lab=vdd}
-C {lab_pin.sym} 5670 -870 0 1 {name=l126 sel=true lab=vshift}
-C {lab_pin.sym} 5670 -900 0 1 {name=l127 sel=true lab=vdd}
-T {a DAC unit: twenty of them take the 9.6 uA of M5} 5710 -910 0 0 0.16 0.16 {}
+T {twenty DAC units in parallel take the 9.6 uA of M5} 1660 -710 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -300 0 0 {name=M7 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -300 0 0 {name=l128 sel=true lab=vshift}
 C {lab_pin.sym} 2220 -330 0 1 {name=l129 sel=true lab=vdd}

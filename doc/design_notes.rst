@@ -543,3 +543,43 @@ reached the unit current through vbp: at fs_hot the unit current moved by
 ±0.7% at 10 to 12 us and its start-up read 11.1 us. The bench now loads
 vtail with the four ring tails at a running tail level and the core's
 decoupling capacitor, and the start-up reads 3.0 us there.
+
+48. Operating point lost to the transient fallback
+--------------------------------------------------
+
+With the replica loop in the DAC, the operating point of the whole divider
+failed gmin and source stepping in some search decks at ss_cold (code 48 on
+the circuit as it was, code 56 with the merged DAC sources of section 49).
+ngspice then fell back to its transient operating point, 10 us of the
+oscillating ring, and one such search run had not ended after 12 CPU
+minutes, so the lock bench at ss_cold ran past its time-out. Fixed operating
+points of the bias nodes helped only at the corner they came from, and a
+shunt conductance on every node would start the reference without its
+start-up circuit. An iteration limit of 1000 for the first Newton attempt
+(itl1) was kept: in 45 search and mission decks over the five corners no
+operating point fell back, against one or two without it.
+
+49. Sign-off over its time budget
+---------------------------------
+
+The whole CI run took 101 minutes on 8 cores, where 30 are aimed at. Most
+of the CPU went into transients of the whole divider and the DAC bench's
+operating points. Four changes bring a search transient from 46 to about
+20 CPU s:
+
+- Each group of DAC unit sources in trim_dac (48 base units and the 2^k
+  units of bit k) and the twenty units of the follower's load in bias_ref
+  is one kit device with mult in place of repeated instances. The kit draws
+  the mismatch of such a device as that of mult units in parallel, so each
+  group keeps the spread of its total current. A search run gave 798.5577
+  MHz against 798.5588 MHz with the units repeated, in two thirds of the
+  CPU, and the DAC bench took 101 CPU s at tt, against 278 on the netlist
+  of the previous sign-off run. Its operating
+  points skip the plain Newton attempt (noopiter), because every one of
+  them needs gmin stepping, which brings it to 93 CPU s at ss_cold.
+- reltol is 1e-3 in place of 1e-4: f0 moved by 0.003% and the locked phase
+  by 0.05 degrees, for 22% less CPU.
+- The search reads f0 from 30 to 40 ns, not to 46 ns. f0 moved by at most
+  0.015% at every corner.
+- The mode switch run is part of the lock bench, which saves the mode
+  switch bench's own search at every corner.

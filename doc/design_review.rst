@@ -230,9 +230,9 @@ with its fix and the row or run that now covers it.
      - medium
      - A transmission gate (MS1 with MS1P), and a replica current of a
        fifth of a tail, so that the gates recharge quickly.
-     - The mode_switch bench at every corner (the whole divider trimmed by
-       its own search, test falling through its kit buffer with 3.2 GHz
-       applied), row mode_lock (at most 70 ns from the edge to lock).
+     - The switch run of the lock bench at every corner (the whole divider
+       trimmed by its search, test falling through its kit buffer with
+       3.2 GHz applied), row mode_lock (at most 70 ns from the edge to lock).
    * - 5
      - The buffer-delay figure took the next clk_out edge of either sense,
        so at ss_cold it printed 169 ps for 790 ps.
