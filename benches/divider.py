@@ -23,8 +23,8 @@ SEARCH_NS = 40                     # f0 over 30 to 40 ns within 0.015% of 30 to 
 SETTLE_NS = 30                     # vtail recovers from the start kick in about 8 ns; f0 is then within 0.03%
 LOCK_NS = 80
 WINDOW_NS = 44                     # saved tail of a locked run: 32 output cycles down to 3.1 GHz
-STEP_PS = 10                       # phase within 0.5 deg of a 2 ps run, and within 0.3 deg between 3.10 and 3.30 GHz
-FREE_STEP_PS = 15                  # free-running f0 within 0.05% of a 5 ps run, at three quarters of the CPU of 10 ps
+STEP_PS = 15                       # phase 0.65 deg from a 10 ps run, itself within 0.5 deg of a 2 ps run, at three quarters of its CPU
+FREE_STEP_PS = 20                  # free-running f0 0.05% below a 15 ps run, itself within 0.05% of a 5 ps run, at three quarters of its CPU
 JOBS = int(os.environ.get("KLOKVIER_JOBS", "3"))
 TEMPERATURE_PROBE = "btemper temper_c 0 v=temper"
 

@@ -76,7 +76,7 @@ while $bit gt 0.5
   alter vt3 dc = $vsup * (floor($trial / 8) - 2 * floor($trial / 16))
   alter vt4 dc = $vsup * (floor($trial / 16) - 2 * floor($trial / 32))
   alter vt5 dc = $vsup * floor($trial / 32)
-  tran 15p 42n
+  tran 20p 42n
   let clk = v(clk_out) - $vsup / 2
   meas tran t_first when clk=0 rise=1 td=30n
   meas tran t_last when clk=0 rise=7 td=30n
@@ -103,7 +103,7 @@ if $code eq 0
   alter vt3 dc = 0
   alter vt4 dc = 0
   alter vt5 dc = 0
-  tran 15p 42n
+  tran 20p 42n
   let clk = v(clk_out) - $vsup / 2
   meas tran t_first when clk=0 rise=1 td=30n
   meas tran t_last when clk=0 rise=7 td=30n
@@ -130,7 +130,7 @@ alter vt2 dc = $vsup * (floor($chosen / 4) - 2 * floor($chosen / 8))
 alter vt3 dc = $vsup * (floor($chosen / 8) - 2 * floor($chosen / 16))
 alter vt4 dc = $vsup * (floor($chosen / 16) - 2 * floor($chosen / 32))
 alter vt5 dc = $vsup * floor($chosen / 32)
-tran 15p 42n
+tran 20p 42n
 let clk = v(clk_out) - $vsup / 2
 meas tran t_first when clk=0 rise=1 td=30n
 meas tran t_last when clk=0 rise=7 td=30n
@@ -147,7 +147,7 @@ print trim_code repeat_shift_pct trim_error_pct f_code32_mhz
 alter vtest dc = 0
 alter @vsp[sin] = [ 0 0.15 3.2e9 0 0 0 ]
 alter @vsn[sin] = [ 0 0.15 3.2e9 0 0 180 ]
-tran 10p 64n 20n
+tran 15p 64n 20n
 let vin = v(inp) - v(inn)
 let ring = v(xdut.op0) - v(xdut.on0)
 let clk = v(clk_out)
