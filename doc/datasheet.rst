@@ -116,15 +116,11 @@ fs_hot         fs      1.98 V 85 C   low          weakest injection
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from two kinds of run on the circuit of this
-release. "Sign-off" is `signoff run signoff/klokvier.toml` on commit
-a6bd312, stopped after its lock, adler, lock_mc and dac benches and the tt
-run of model_trim had finished. "Bench" is `signoff sim` of one bench at
-each corner on the circuit of commit bcb95c0, whose only change to the
-circuit is the replica amplifier's two sources moved to L=2 off vbp (design
-notes, section 45), which leaves the DAC's operating point as it was; the
-reference bench ran with vtail loaded as in section 47 of the design notes.
-"Extracted core" means the whole divider with the ring core extracted from
+The figures below come from the sign-off, `signoff run` of
+signoff/klokvier.toml and signoff/ring_core.toml within .ci/run on a clean
+clone of commit 7eca7b6, the circuit and benches of this release. It ended
+SIGNOFF OPEN for klokvier, every failure on signoff/pending, and SIGNOFF
+PASS for ring_core. "Extracted core" means the whole divider with the ring core extracted from
 its layout (capacitance only) and the other four blocks as schematics with
 estimated wire loads. Where a figure holds at every corner the worst corner
 is named. The rows of the specification are given in the table below.
@@ -154,19 +150,19 @@ is named. The rows of the specification are given in the table below.
    * - lock_3g30
      - Locks at 3.30 GHz after trim
      - locks
-     - not locked at ff_hot and fs_hot, unmet
+     - locked at every corner
      - extracted core
      - sign-off, lock
    * - halfwidth
      - Reach from the part's own 4 f0 to the nearer fitted edge, 300 mV
      - at least 4.2%
-     - 3.49% (ff_hot), no fit at fs_hot, unmet
+     - 2.82% (fs_hot), 3.40% (ff_hot), unmet
      - extracted core
      - sign-off, lock
    * - trim_error
      - f0 error after the six-step search
      - at most 1%
-     - 0.50% (ff_hot)
+     - 0.48% (fs_hot)
      - extracted core
      - sign-off, lock
    * - trim_step
@@ -178,26 +174,26 @@ is named. The rows of the specification are given in the table below.
    * - duty
      - Output duty cycle, locked
      - 45 to 55%
-     - 50.12 to 50.91%
+     - 50.18 to 50.88%
      - extracted core
      - sign-off, lock
    * - power
      - Locked power, tt
      - at most 5.5 mW
-     - 2.20 mW
+     - 2.22 mW
      - extracted core
      - sign-off, lock
    * - trim_mismatch
      - Every mismatch sample locks at 3.20 GHz after trim, 10 samples at
        ss_hot
      - every sample
-     - 10 of 10 (codes 44 to 50)
+     - 10 of 10 (codes 43 to 47)
      - extracted core
      - sign-off, lock_mc
    * - width_ratio
      - Width at 150 mV over width at 300 mV, tt
      - 0.4 to 0.6
-     - 0.512
+     - 0.513
      - extracted core
      - sign-off, adler
    * - centre_shift
@@ -209,41 +205,40 @@ is named. The rows of the specification are given in the table below.
    * - dac_monotonic
      - Smallest DAC code step
      - at least 0.1 LSB
-     - 0.987 LSB (ss_hot)
+     - 0.947 LSB (ss_hot)
      - schematic
-     - bench, dac
+     - sign-off, dac
    * - dac_monotonic_mc
      - Smallest DAC code step, 10 samples at tt
      - at least 0.1 LSB
-     - 0.859 LSB
+     - 0.736 LSB
      - schematic
      - sign-off, dac
    * - startup
      - Reference start-up after the supply ramp
      - at most 5 us
-     - 3.25 us (ss_hot)
+     - 3.30 us (ss_hot)
      - schematic
-     - bench, reference
+     - sign-off, reference
    * - reference_loop
      - Reference positive-feedback loop gain
      - at most 0.9
      - 0.402 (fs_hot)
      - schematic
-     - bench, reference
+     - sign-off, reference
    * - model_width
      - Model's 300 mV lock width against the transistors', tt
      - within 15%
-     - 2.64% (359.6 against 350.4 MHz)
+     - 2.63% (359.7 against 350.5 MHz)
      - model and extracted core
      - sign-off, adler
    * - model_trim, trim_step_all
      - Search on the model against the transistors; largest step of the
        model's f0 table
      - within 1 code; at most 2%
-     - 0 codes and 1.38% at tt (sign-off); 0 codes and 1.28% at ff_hot
-       (bench); ss_hot, ss_cold and fs_hot were not run on this circuit
+     - 0 codes at every corner; 1.88% (ss_cold)
      - model and extracted core
-     - sign-off and bench, model_trim
+     - sign-off, model_trim
    * - logic_bench, logic_reset
      - Failures of the self-checking logic bench; unknown outputs after
        reset
@@ -256,17 +251,17 @@ is named. The rows of the specification are given in the table below.
      - at least 0 ns
      - -0.003 ns (slow), unmet
      - routed netlist
-     - `make flow`
+     - sign-off, flow
    * - flow_hold, flow_routed
      - Worst hold slack; routing violations
      - at least 0 ns; 0
      - 0.095 ns (fast); 0
      - routed netlist
-     - `make flow`
+     - sign-off, flow
    * - band_3g00, band_3g40
      - Predicted band edges (stretch)
      - 3.0 and 3.4 GHz
-     - 3.015 and 3.295 GHz (ff_hot), no fit at fs_hot, missed
+     - 3.090 GHz (fs_hot) and 3.300 GHz (ff_hot), missed
      - extracted core
      - sign-off, lock
 
@@ -291,19 +286,19 @@ The project's own rows guard what the rows above rely on.
    * - trim_room
      - Room beyond 800 MHz at codes 0 and 63
      - at least 6%
-     - 5.30% (ss_cold), unmet
+     - 5.37% (ss_cold), unmet
      - extracted core
      - sign-off, lock
    * - f0_sigma
      - Mismatch sigma over mean of f0 at code 32, ss_hot
      - at most 1.5%
-     - 1.60%, unmet
+     - 1.17%
      - extracted core
      - sign-off, lock_mc
    * - repeat_shift
      - f0 of the trimmed code measured twice in one sample
      - at most 0.05%
-     - 4.5e-5%
+     - 6.2e-5%
      - extracted core
      - sign-off, lock_mc
    * - sat_margin
@@ -324,57 +319,56 @@ The project's own rows guard what the rows above rely on.
      - locks
      - locked at ss_hot, ss_cold, ff_hot and fs_hot
      - extracted core
-     - bench, trim_once
+     - sign-off, trim_once
    * - trim_once_drift
      - f0 of the code trimmed at 27 C, at the corner's temperature
      - within ±2%
-     - -2.57% (ss_cold) to +2.04% (fs_hot), unmet
+     - -2.58% (ss_cold) to +2.03% (fs_hot), unmet
      - extracted core
-     - bench, trim_once
+     - sign-off, trim_once
    * - tail_supply
      - Tail current at code 21 from 1.62 to 1.98 V
      - at most 1%
      - 0.53% (fs_hot)
      - schematic
-     - bench, dac
+     - sign-off, dac
    * - unit_supply
      - Reference unit current from 1.62 to 1.98 V
      - at most 0.4%
      - 0.31% (fs_hot)
      - schematic
-     - bench, reference
+     - sign-off, reference
    * - tail_loop_pm, tail_startup, tail_settle, tail_headroom
      - Replica loop: phase margin on vtail, start-up after the supply ramp,
        settling after the search's start, input headroom
      - 60 deg; 5 us; 30 ns; 100 mV
      - 66.6 deg (ff_hot); 1.99 us (ss_hot); 22.1 ns (ss_cold); 124 mV (ss_hot)
      - schematic
-     - bench, tail_loop
+     - sign-off, tail_loop
    * - follower_pm
      - Phase margin of the follower loop on vbp
      - at least 60 deg
      - 65.9 deg (ff_hot)
      - schematic
-     - bench, reference
+     - sign-off, reference
    * - search_fmax_slow, search_fmax_fast
      - Highest clk_out of the search: tt, ss and fs corners; ff_hot
      - 1000 MHz; 1150 MHz
-     - 983.9 MHz (fs_hot); 1029.9 MHz
+     - 986 MHz (fs_hot); 1031 MHz
      - extracted core
      - sign-off, lock
    * - mode_lock
      - Lock time after test falls, trimmed, 300 mV
      - at most 70 ns
-     - 20.5 ns at ff_hot and fs_hot; tt, ss_hot and ss_cold were not run
-       on this circuit
+     - 29.2 ns (ss_cold)
      - extracted core
-     - bench, mode_switch
+     - sign-off, lock
    * - swing
      - Drawn core's free-running differential swing (ring_core)
      - at least 373 mV
      - 744 mV (ff_hot)
      - extracted core alone
-     - `signoff sim signoff/ring_core.toml`
+     - sign-off, ring_core
 
 The lock bench prints the figures below at every corner in the same
 sign-off run. The half-width is the reach from the part's own 4 f0 to the
@@ -387,29 +381,29 @@ lowest tail-node voltage in V and the smallest saturation margin in mV.
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
 Corner  Code f0    f(0)  f(63)  Half-width Fitted Centre Pushing  Tail   Margin Search
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
-tt      24   798.6 606.9 1073.3 4.44%      5.57%  790.0  7.9%/V   0.581  196    858
-ss_hot  46   798.9 505.6 889.3  4.48%      5.61%  790.4  18.8%/V  0.343  165    810
-ss_cold 52   799.3 468.2 842.4  5.86%      7.25%  788.9  110%/V   0.178  147    816
-ff_hot  5    796.0 748.8 1265.6 3.49%      4.44%  788.8  3.4%/V   0.989  138    1030
-fs_hot  9    801.7 724.2 1202.4 no fit     no fit        5.0%/V   0.898  148    984
+tt      24   800.2 608.8 1073.8 4.45%      5.56%  791.8  7.5%/V   0.581  196    860
+ss_hot  46   800.5 508.4 890.5  4.49%      5.59%  792.1  18.5%/V  0.342  165    812
+ss_cold 52   800.3 470.6 842.9  5.88%      7.22%  790.3  110%/V   0.178  146    817
+ff_hot  5    798.0 750.9 1265.9 3.40%      4.42%  790.2  3.2%/V   0.989  138    1031
+fs_hot  9    803.8 726.5 1203.0 2.82%      3.38%  799.4  4.6%/V   0.897  148    986
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
 
-The test-mode f0 lies 0.9 to 1.3% above the fitted mission-mode centre.
+The test-mode f0 lies 0.55 to 1.27% above the fitted mission-mode centre.
 The ring current moves by under 0.2% from 0 to 300 mV, so the injectors put
 no DC into the ring. At ss_cold f0 rises 5.5% from 1.62 to 1.67 V while the
 tail current rises 0.4%, because the tail node falls to 0.18 V in each
 switching event there (design notes, section 44).
 
 A part trimmed once at 27 C at its own supply and then run at the corner's
-temperature gives the figures below (trim_once bench).
+temperature gives the figures below (trim_once bench, same run).
 
 ======= ==== =========== =========== ====== ======== ======== ========
 Corner  Code f0 at 27 C f0 at temp. Drift  3.10 GHz 3.20 GHz 3.30 GHz
 ======= ==== =========== =========== ====== ======== ======== ========
-ss_hot  47   798.9       806.6       +0.95% locked   locked   locked
-ss_cold 47   798.9       778.4       -2.57% locked   locked   locked
-ff_hot  6    802.9       807.6       +0.59% locked   locked   locked
-fs_hot  10   796.4       812.6       +2.04% free     locked   locked
+ss_hot  47   798.4       806.1       +0.96% locked   locked   locked
+ss_cold 47   798.4       777.8       -2.58% locked   locked   locked
+ff_hot  6    802.5       807.3       +0.59% locked   locked   locked
+fs_hot  10   796.0       812.2       +2.03% free     locked   locked
 ======= ==== =========== =========== ====== ======== ======== ========
 
 Frequencies are in MHz. The search and every later run read back the
@@ -419,23 +413,30 @@ fourth table, finding 2). No one temperature law of the reference holds
 both, because the ring needs more current in the cold at slow PMOS and low
 supply than at fast PMOS (design notes, section 31).
 
-The CPU time of each bench at tt in the sign-off run, with the benches
-sharing the cores of a machine loaded beyond its eight cores by other runs,
-is given below.
+The CPU time of each bench in the same sign-off run, with the benches
+sharing the eight cores of the CI machine, is given below. The whole of
+.ci/run took 29.3 minutes and 196 CPU minutes.
 
 =========== ============== ===============================================================
-Bench       CPU time at tt Runs
+Bench       CPU time       Runs, at each corner or sample
 =========== ============== ===============================================================
-lock        1199 s         search, pushing run, 1 zero-amplitude, 1 ring at 150 mV, 5 locked
-adler       1880 s         search, 1 zero-amplitude, 6 probes, 4 outer points, model
-model_trim  883 s          search, DAC sweep, 5 ring runs, model search
-trim_once   696 to 715 s at the other corners          search at 27 C, 1 test-mode and 3 locked runs at the corner's
+lock        530 to 622 s   search, both ends, pushing run, zero amplitude, 150 mV,
+                           mode switch, 5 locked
+lock_mc     not printed    search, repeat and locked run in one deck, 10 samples at ss_hot
+adler       803 s          search, zero amplitude, 6 probes, 4 outer points, model (tt)
+model_trim  177 to 321 s   search, DAC sweep, 5 ring runs, model search
+trim_once   265 to 287 s   search at 27 C, 1 test-mode and 3 locked runs at the corner's
                            temperature (not run at tt)
+dac         not printed    64 codes and 5 supplies, 5 corners and 10 samples at tt
 =========== ============== ===============================================================
+
+The two decks print no CPU time. Run alone before the last change of the
+time steps, lock_mc took 215 CPU s a sample at ss_cold (`make
+mc-ss-cold`) and the DAC bench 93 CPU s at ss_cold (`signoff sim`).
 
 The model runs the 120 ns locked run of the adler bench (the centre probe
-at 4 f0, at 300 mV and code 24) in 170 us of CPU, against 150.6 s for
-ngspice on the extracted core in the same run, a speed ratio of 8.9e5.
+at 4 f0, at 300 mV and code 24) in 124 us of CPU, against 65.0 s for
+ngspice on the extracted core in the same run, a speed ratio of 5.2e5.
 
 5. Trim procedure
 -----------------
@@ -494,11 +495,11 @@ that matter are listed below.
 Setting               Value
 ===================== =======================================================
 Die, core             100 x 100 um, core 5 to 95 um, about 40% utilised
-Corners               ss_100C_1v60 (slow), ff_n40C_1v95 (fast)
+Corners               ss_100C_1v60 (slow), ff_100C_1v95 (fast)
 Derate                5%, late 1.05 and early 0.95, in the SDC
 clk_out               1 GHz at both corners in the flow; at the fast corner
-                      also 1.15 GHz, above the 1104 MHz that the search
-                      visits at ff_cold
+                      also 1.15 GHz, above the 1031 MHz that the search
+                      visits at ff_hot
 Divided clock         clk_out / 4, generated on the buffer after the prescaler
 ref_clk               100 MHz
 Crossings             5 ns maximum delay between ref_clk and the clk_out
@@ -513,12 +514,12 @@ corner loaded alone.
 The routed timing of the sign-off run is given below.
 
 ======================== ============== ==============
-Figure                   ss_100C_1v60   ff_n40C_1v95
+Figure                   ss_100C_1v60   ff_100C_1v95
 ======================== ============== ==============
 clk_out period           1.000 ns       0.870 ns
-Worst setup slack        -0.003 ns      0.573 ns
-Prescaler inverting path -0.003 ns      0.573 ns
-Worst hold slack         0.175 ns       0.086 ns
+Worst setup slack        -0.003 ns      0.563 ns
+Prescaler inverting path -0.003 ns      0.563 ns
+Worst hold slack         0.175 ns       0.095 ns
 ======================== ============== ==============
 
 The detailed router leaves no violation. The Johnson loop holds two
@@ -597,8 +598,8 @@ its run.
 .. figure:: plots/locked_tt.png
 
    The last 5 ns of the locked run at 3.20 GHz and 300 mV at tt: the input,
-   the ring's stage-0 differential and clk_out (`make main`, build/main),
-   drawn before the bias change.
+   the ring's stage-0 differential and clk_out (`make main`, build/main,
+   on commit 7eca7b6).
 
 .. figure:: plots/ring_core_layout.png
 
@@ -610,34 +611,36 @@ its run.
 The rows below stand in signoff/pending, which CI prints, each with its
 figure and its recorded attempts.
 
-* halfwidth, lock_3g30, reach_low and reach_high: the injection is too weak
-  at ff_hot and fs_hot, where fast NMOS injectors and tails meet the PMOS
-  loads at 1.98 V and 85 C. The reach is 3.49% at ff_hot, and fs_hot locks
-  at only two of its five 300 mV points. These corners entered the lock
-  with this release, and the bias changes move f0, not the injection.
-* supply_pushing: f0 at the trimmed code moves 3.4 to 18.8%/V at four
+* halfwidth, reach_low and reach_high: the injection is too weak at
+  ff_hot and fs_hot, where fast NMOS injectors and tails meet the PMOS
+  loads at 1.98 V and 85 C. The reach is 3.40% at ff_hot and 2.82% at
+  fs_hot. Both still lock at 3.10 and 3.30 GHz, ff_hot with its fitted
+  upper edge at 3.300 GHz. These corners entered the lock with this
+  release, and the bias changes move f0, not the injection.
+* supply_pushing: f0 at the trimmed code moves 3.2 to 18.5%/V at four
   corners and 110%/V at ss_cold, against 3%/V, while the tail current at a
-  code holds within 0.5% over the supply range. The ring's f0 rises with
+  code holds within 0.53% over the supply range. The ring's f0 rises with
   vdd at a fixed tail current, through the pair devices' body effect and,
   at ss_cold, a tail node that falls to 0.18 V (design notes, section 44).
-* trim_room: 5.30% at ss_cold against 6%, a ratio of f(63) at ss_cold to
-  f(0) at ff_hot of 1.125 against 1.128.
-* f0_sigma: 1.60% against 1.5%, from the replica amplifier's offset
-  across Rsense (design notes, section 43).
+* trim_room: 5.37% at ss_cold against 6%, a ratio of f(63) at ss_cold to
+  f(0) at ff_hot of 1.123 against 1.128.
 * flow_setup: the prescaler's inverting path misses 1 GHz at ss_100C_1v60
   with the 5% derate by 3 ps after five recorded attempts (design notes,
   section 25).
-* trim_once_drift: a part trimmed once at 27 C drifts -2.57% at ss_cold
-  and +2.04% at fs_hot against ±2%, though it locks at 3.20 GHz at every
+* trim_once_drift: a part trimmed once at 27 C drifts -2.58% at ss_cold
+  and +2.03% at fs_hot against ±2%, though it locks at 3.20 GHz at every
   corner. fs_hot also runs free at 3.10 GHz. Before the bias change the
   drift at ss_cold was -6.16%.
 
-Three records were not made for this release. The edge sweep (`make
-sweep`) and the model's f0 table at every corner (`make f0-table`) named
-the old corners and were removed. The mismatch records at the two ends of
-the trim range, runs/lock_mc_ss_cold.csv (`make mc-ss-cold`) and
-runs/lock_mc_ff_hot.csv (`make mc-ff-hot`), were started and stopped
-unfinished. All three stand in signoff/pending.
+Two records were not made for this release. The edge sweep (`make sweep`)
+and the model's f0 table at every corner (`make f0-table`) named the old
+corners and were removed, and both stand in signoff/pending. The mismatch
+records at the two ends of the trim range, runs/lock_mc_ss_cold.csv (`make
+mc-ss-cold`) and runs/lock_mc_ff_hot.csv (`make mc-ff-hot`), locked every
+one of their ten samples, at codes 48 to 56 at ss_cold and 3 to 6 at
+ff_hot, so no sample rails at either end. Sigma over mean of f0 at code 32
+is 2.05% at ss_cold and 0.95% at ff_hot there, against 1.17% at ss_hot,
+where f0_sigma is judged. Both records were made on commit 7eca7b6.
 
 The following are not covered. Jitter and phase noise are not
 characterised. Within a stage of the drawn core the two tap columns are
@@ -645,8 +648,6 @@ characterised. Within a stage of the drawn core the two tap columns are
 `make layout` prints; every stage is the same cell, so the four stages
 carry the same lengths. The model holds no supply or temperature of its
 own (its parameter file is one corner), does not model a stopped ring, and
-centres its band on the test-mode f0 of the code, 0.9 to 1.3% above the
+centres its band on the test-mode f0 of the code, 0.55 to 1.27% above the
 transistors' mission-mode centre, so it is compared with the transistors
-on the width of the band and on the search, not on the centre. The
-mode_switch bench at tt, ss_hot and ss_cold and model_trim at ss_hot,
-ss_cold and fs_hot were not run on this circuit before release.
+on the width of the band and on the search, not on the centre.

@@ -583,3 +583,11 @@ operating points. Four changes bring a search transient from 46 to about
   0.015% at every corner.
 - The mode switch run is part of the lock bench, which saves the mode
   switch bench's own search at every corner.
+
+With these the whole CI run took 36.4 minutes, 27.5 of them in the
+specification's benches. The largest time step of a transient then went
+from 10 to 15 ps in locked runs and from 15 to 20 ps in free-running ones,
+which moves the locked phase by 0.65 degrees and f0 by -0.05% at tt for a
+quarter less CPU. The lock bench at ff_hot took 388 CPU s against 761 s in
+that run, and still locks at 3.30 GHz there, 0.02% inside the fitted upper
+edge. The whole CI run then took 29.3 minutes on 8 cores.

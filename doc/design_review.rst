@@ -319,7 +319,8 @@ finding with its fix and the row or run that covers it.
      - lock bench: f_code00_mhz, f_code63_mhz and room_pct at every
        corner, row trim_room. `make mc-ss-cold` and `make mc-ff-hot`
        record ten mismatch samples at each end of the trim range in
-       runs/lock_mc_ss_cold.csv and runs/lock_mc_ff_hot.csv.
+       runs/lock_mc_ss_cold.csv (codes 48 to 56) and
+       runs/lock_mc_ff_hot.csv (codes 3 to 6), all twenty locked.
    * - 4
      - A fitted half-width of 5.2% at fs_hot with 0.4% of centring error
        leaves 4.8% of reach, and over a 5.5 to 8% spread of the half-width
@@ -336,7 +337,9 @@ finding with its fix and the row or run that covers it.
        CI already near 30 minutes.
      - medium
      - The trim-once bench is skipped at tt, where the lock bench's own
-       runs serve, and the time is bought back in the adler and lock_mc
-       benches.
+       runs serve. The time is bought back in every transient: the DAC's
+       unit groups as kit devices with mult, reltol 1e-3, 15 and 20 ps
+       steps, a search read to 40 ns and the mode switch run inside the
+       lock bench (design notes, section 49).
      - Every bench prints its CPU time, and the README gives the CI time
        on 8 cores with each bench's CPU.

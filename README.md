@@ -41,39 +41,39 @@ second.
 The main results are given in the table below, at the lock's five corners:
 tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss,
 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 85 C, low passives) and
-fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Each figure
-names its run. "Sign-off" is `signoff run signoff/klokvier.toml` on commit
-a6bd312 in the work tree, stopped after its lock, adler, lock_mc and dac
-benches and the tt run of model_trim. "Bench" is `signoff sim` of one bench
-at each corner on the circuit of commit bcb95c0, the final one, whose
-replica amplifier's sources sit at L=2 off vbp. Every row not met stands in
+fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Every figure
+comes from the sign-off within .ci/run on a clean clone of commit 7eca7b6,
+and the bench that printed it is named. Every row not met stands in
 signoff/pending, and the rows of the injection at ff_hot and fs_hot
-(halfwidth, lock_3g30 and the reach runs) belong to the next piece of work.
+(halfwidth and the reach runs) belong to the next piece of work.
 
-| Row              | Limit             | Figure, worst corner                     | Run                  |
-|------------------|-------------------|------------------------------------------|----------------------|
-| function         | locks at 3.20 GHz | locked at every corner                   | sign-off, lock       |
-| lock_3g10        | locks at 3.10 GHz | locked at every corner                   | sign-off, lock       |
-| lock_3g30        | locks at 3.30 GHz | not locked at ff_hot and fs_hot          | sign-off, lock       |
-| halfwidth        | at least 4.2%     | 3.49% (ff_hot), no fit at fs_hot         | sign-off, lock       |
-| trim_error       | at most 1%        | 0.50% (ff_hot)                           | sign-off, lock       |
-| trim_step        | at most 2%        | 1.17% (ff_hot)                           | sign-off, lock       |
-| duty             | 45 to 55%         | 50.1 to 50.9%                            | sign-off, lock       |
-| power            | at most 5.5 mW    | 2.20 mW (tt)                             | sign-off, lock       |
-| trim_mismatch    | 10 of 10 lock     | 10 of 10 at ss_hot, codes 44 to 50       | sign-off, lock_mc    |
-| width_ratio      | 0.4 to 0.6        | 0.512 (tt)                               | sign-off, adler      |
-| centre_shift     | under 1%          | 0.64% (tt)                               | sign-off, adler      |
-| model_width      | within 15%        | 2.64% (tt)                               | sign-off, adler      |
-| trim_room        | at least 6%       | 5.30% (ss_cold, f(63) 842.4 MHz)         | sign-off, lock       |
-| f(0) at ff_hot   | at most 752 MHz   | 748.8 MHz                                | sign-off, lock       |
-| tail_supply      | at most 1%        | 0.53% (fs_hot)                           | bench, dac           |
-| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | bench, reference     |
-| supply_pushing   | under 3%/V        | 110%/V (ss_cold), 7.9%/V (tt)            | sign-off, lock       |
-| tail_loop_pm     | at least 60 deg   | 66.6 deg (ff_hot)                        | bench, tail_loop     |
-| tail_settle      | at most 30 ns     | 22.1 ns (ss_cold)                        | bench, tail_loop     |
-| trim_once_3g20   | locks             | locked at the four corners but tt        | bench, trim_once     |
-| trim_once_drift  | within ±2%        | -2.57% (ss_cold), +2.04% (fs_hot)        | bench, trim_once     |
-| f0_sigma         | at most 1.5%      | 1.60% (ss_hot)                           | sign-off, lock_mc    |
+| Row              | Limit             | Figure, worst corner                     | Bench      |
+|------------------|-------------------|------------------------------------------|------------|
+| function         | locks at 3.20 GHz | locked at every corner                   | lock       |
+| lock_3g10        | locks at 3.10 GHz | locked at every corner                   | lock       |
+| lock_3g30        | locks at 3.30 GHz | locked at every corner                   | lock       |
+| halfwidth        | at least 4.2%     | 2.82% (fs_hot), 3.40% (ff_hot)           | lock       |
+| trim_error       | at most 1%        | 0.48% (fs_hot)                           | lock       |
+| trim_step        | at most 2%        | 1.17% (ff_hot)                           | lock       |
+| duty             | 45 to 55%         | 50.18 to 50.88%                          | lock       |
+| power            | at most 5.5 mW    | 2.22 mW (tt)                             | lock       |
+| trim_mismatch    | 10 of 10 lock     | 10 of 10 at ss_hot, codes 43 to 47       | lock_mc    |
+| width_ratio      | 0.4 to 0.6        | 0.513 (tt)                               | adler      |
+| centre_shift     | under 1%          | 0.64% (tt)                               | adler      |
+| model_width      | within 15%        | 2.63% (tt)                               | adler      |
+| model_trim       | within 1 code     | 0 codes at every corner                  | model_trim |
+| trim_step_all    | at most 2%        | 1.88% (ss_cold)                          | model_trim |
+| trim_room        | at least 6%       | 5.37% (ss_cold, f(63) 842.9 MHz)         | lock       |
+| f(0) at ff_hot   | at most 752 MHz   | 750.9 MHz                                | lock       |
+| tail_supply      | at most 1%        | 0.53% (fs_hot)                           | dac        |
+| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | reference  |
+| supply_pushing   | under 3%/V        | 110%/V (ss_cold), 7.5%/V (tt)            | lock       |
+| tail_loop_pm     | at least 60 deg   | 66.6 deg (ff_hot)                        | tail_loop  |
+| tail_settle      | at most 30 ns     | 22.1 ns (ss_cold)                        | tail_loop  |
+| mode_lock        | at most 70 ns     | 29.2 ns (ss_cold)                        | lock       |
+| trim_once_3g20   | locks             | locked at the four corners but tt        | trim_once  |
+| trim_once_drift  | within ±2%        | -2.58% (ss_cold), +2.03% (fs_hot)        | trim_once  |
+| f0_sigma         | at most 1.5%      | 1.17% (ss_hot)                           | lock_mc    |
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 electrical characteristics with the run behind each figure, the trim
@@ -127,12 +127,21 @@ The project uses these packages:
 | SKY130 (sky130A) under $PDK_ROOT      | the machine           | device models, kit cells    |
 | signoff                               | the machine           | sign-off                    |
 
-CI runs `make test` through .ci/run. The time of a whole run of this
-release on a clean clone was not measured. The sign-off benches, each at its
-corners on a machine loaded beyond its eight cores, took the CPU times that
-the datasheet gives in section 4 (the lock bench 1199 s at tt, adler 1880 s,
-model_trim 883 s at tt, trim_once 696 to 715 s at each of its four corners), so a whole run is expected to take
-longer than the 30 minutes aimed at on 8 cores.
+CI runs `make test` through .ci/run. On a clean clone of commit 7eca7b6,
+with an empty HOME, .ci/run took 29.3 minutes on 8 cores (196 CPU
+minutes) and ended SIGNOFF OPEN for klokvier and SIGNOFF PASS for
+ring_core. The specification's benches took 22.5 minutes of it and the
+three planted faults 5.1 minutes. The CPU time that each bench prints
+in that run is given below; the two plain decks print none.
+
+| Bench       | CPU time at each corner | Corners                          |
+|-------------|-------------------------|----------------------------------|
+| lock        | 530 to 622 s            | all five                         |
+| adler       | 803 s                   | tt                               |
+| model_trim  | 177 to 321 s            | all five                         |
+| trim_once   | 265 to 287 s            | ss_hot, ss_cold, ff_hot, fs_hot  |
+| lock_mc     | not printed (deck)      | ten samples at ss_hot            |
+| dac         | not printed (deck)      | all five, ten samples at tt      |
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
