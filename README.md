@@ -131,8 +131,11 @@ CI runs `make test` through .ci/run. On a clean clone of commit 7eca7b6,
 with an empty HOME, .ci/run took 29.3 minutes on 8 cores (196 CPU
 minutes) and ended SIGNOFF OPEN for klokvier and SIGNOFF PASS for
 ring_core. The specification's benches took 22.5 minutes of it and the
-three planted faults 5.1 minutes. The CPU time that each bench prints
-in that run is given below; the two plain decks print none.
+three planted faults 5.1 minutes. A second run on a clean clone of commit
+b2affca, which changes only documents, records and the pending list's
+wording, took 30.7 minutes with the same verdicts, so the run sits at the
+30 minutes aimed at, with no room to spare. The CPU time that each bench
+prints in the first run is given below; the two plain decks print none.
 
 | Bench       | CPU time at each corner | Corners                          |
 |-------------|-------------------------|----------------------------------|
