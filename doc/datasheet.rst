@@ -525,8 +525,9 @@ Worst hold slack         0.175 ns       0.095 ns
 The detailed router leaves no violation. The Johnson loop holds two
 clock-to-Q delays, two setup times and the inverting gate, and at the slow corner with the derate it has about 30 ps
 to spare in two periods. The inverting path misses by 3 ps, so flow_setup
-stays open (section 9). The divided clock's paths have 0.36 ns of slack and
-ref_clk's more than 4 ns.
+stays open (section 9). The flow bench prints the worst slack and the
+prescaler's alone, so the slack of the divided clock's and ref_clk's paths
+was not read in this run.
 
 7. Real-number model
 --------------------

@@ -591,3 +591,15 @@ which moves the locked phase by 0.65 degrees and f0 by -0.05% at tt for a
 quarter less CPU. The lock bench at ff_hot took 388 CPU s against 761 s in
 that run, and still locks at 3.30 GHz there, 0.02% inside the fitted upper
 edge. The whole CI run then took 29.3 minutes on 8 cores.
+
+50. DAC bench as one DC sweep
+-----------------------------
+
+To save the DAC bench's 84 operating points, the code was tried as a swept
+source (bits from behavioural sources) in one DC sweep, with a second copy
+of the bias, DAC and ring on the same bits giving the balanced tail level.
+The sweep with the tails held converged to a false operating point of the
+replica loop: vtail at 1.06 V and a tail current of 1.05 to 1.45 mA, ten
+times the real one, and in the mismatch samples the first operating
+point fell back to the transient one. The bench keeps its separate operating points, which skip
+the plain Newton attempt (section 49).
