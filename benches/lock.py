@@ -7,7 +7,8 @@ import time
 
 import divider
 import klokvier
-from klokvier import fit_three_point, lock_report, lock_time
+from klokvier import fit_three_point, lock_report, lock_time, mean_frequency, rising_crossings
+from klokvier.lock import RING_HYSTERESIS
 
 LOCKED = {"3g10": 3.10e9, "3g20": 3.20e9, "3g30": 3.30e9}
 REACH = 0.042                      # the half-width a trimmed part relies on, from its own 4 f0
@@ -19,6 +20,20 @@ VDD_MAX = 1.98
 # 10 ns margin.
 TEST_FALL_NS = divider.SETTLE_NS + 2
 AFTER_NS     = 120
+
+# Test mode with the line-rate clock on, long enough for a weak pull to lock,
+# against the same code with the input off. Both are read over the same last
+# 100 ns at the search's step, because f0 still moves by up to 0.02% after the
+# search's read at 30 to 40 ns. The trimmed ring can run within 0.01% of
+# f_in/4 by itself, where 32 cycles and 10 degrees cannot tell it from a locked
+# one, so clk_out counts as locked when its frequency with the input lies
+# nearer f_in/4 than its own frequency without it. The crossing count over
+# 100 ns resolves about 5e-6, so a ring closer than 2e-5 to f_in/4 leaves the
+# run undecided.
+TEST_INPUT_NS  = 300
+TEST_WINDOW_NS = 100
+TEST_CYCLES    = 78                # ring cycles in the window down to 780 MHz
+TEST_RESOLVED  = 2e-5
 
 # Current sources whose Vds must stay 100 mV above Vdsat: block instance,
 # cell, model and the terminals that pick them out
@@ -101,6 +116,20 @@ def switch(setup, code):
     return waves, edge_s
 
 
+def test_mode(setup, code, name, amplitude):
+    """Output frequency of a test-mode run at code over its last 100 ns."""
+    start_ns = TEST_INPUT_NS - TEST_WINDOW_NS
+    divider.simulate(setup, name, divider.deck(setup, name, code, 1, amplitude, divider.INPUT_HZ, TEST_INPUT_NS,
+                                               start_ns, step_ps=divider.FREE_STEP_PS))
+    waves = divider.read_waveforms(setup.folder / f"{name}.dat", ("ring",))
+    crossings = rising_crossings(waves.time, waves["ring"], RING_HYSTERESIS)
+    crossings = crossings[crossings >= start_ns * 1e-9]
+    if crossings.size < TEST_CYCLES + 1:
+        raise divider.SimulationError(f"{name}: {crossings.size - 1} ring cycles in the last {TEST_WINDOW_NS} ns, "
+                                      f"{TEST_CYCLES} needed")
+    return mean_frequency(crossings)
+
+
 def pushed_supply(vdd):
     """The supply of the pushing run: 50 mV up, or down where up leaves the specified range."""
     return round(vdd + PUSH_V if vdd + PUSH_V <= VDD_MAX + 1e-9 else vdd - PUSH_V, 3)
@@ -135,8 +164,9 @@ def measure(setup):
     figure("room_high_pct", room_high)
     figure("room_pct", min(room_low, room_high))
 
-    # Mission mode: the switch from the test mode, zero and half amplitude, three
-    # locked frequencies, and the reach from 4 f0; the longest run goes first
+    # Test mode with the input on, the switch to the mission mode, zero and half
+    # amplitude, three locked frequencies and the reach from 4 f0; the longest
+    # runs go first
     fins = LOCKED | {"reach_low": 4 * f0 * (1 - REACH), "reach_high": 4 * f0 * (1 + REACH)}
     jobs = {"mission_0mv": lambda: mission(setup, "mission_0mv", code, divider.INPUT_HZ, 0.0,
                                            divider.SEARCH_NS, divider.SETTLE_NS - 2),
@@ -146,7 +176,9 @@ def measure(setup):
              for name, fin in fins.items()}
     vdd_pushed = pushed_supply(setup.vdd)
     jobs["push"] = lambda: divider.free_running(setup, code, f"push_{code:02d}", vdd=vdd_pushed)
-    jobs = {"switch": lambda: switch(setup, code)} | jobs
+    jobs = {"test_input": lambda: test_mode(setup, code, "test_input", divider.SOURCE_PEAK),
+            "test_free": lambda: test_mode(setup, code, "test_free", 0.0),
+            "switch": lambda: switch(setup, code)} | jobs
     runs = dict(zip(jobs, divider.parallel(jobs.values())))
 
     # Lock time after the test pin falls
@@ -155,6 +187,20 @@ def measure(setup):
     lock = lock_time(waves, divider.INPUT_HZ, edge_s)
     figure("lock_ns", lock.time_s * 1e9)
     figure("mode_phase_deg", lock.phase_deg)
+
+    # Test mode with the input on, against the same code with it off
+    f_input, f_free = runs.pop("test_input"), runs.pop("test_free")
+    target = divider.INPUT_HZ / 4
+    figure("test_free_mhz", f_free / 1e6)
+    figure("test_input_mhz", f_input / 1e6)
+    figure("test_pull_pct", 100 * (f_input - f_free) / f_free)
+    if abs(f_free / target - 1) < TEST_RESOLVED:
+        print(f"# test mode undecided: the ring runs {f_free / 1e6:.4f} MHz without the input", file=sys.stderr)
+        figure("test_input_locked", 1)
+    else:
+        fraction = (f_input - f_free) / (target - f_free)
+        figure("test_lock_fraction", fraction)
+        figure("test_input_locked", int(fraction >= 0.5))
 
     # Supply pushing at the trimmed code, test mode
     f0_pushed = runs.pop("push")

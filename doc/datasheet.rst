@@ -18,27 +18,30 @@ negative one, so every switching event of every stage sees the fourth
 harmonic at the same phase. The band grows linearly with the input
 amplitude and stays centred on four times the free-running frequency f0.
 
-A 6-bit binary-weighted PMOS current DAC, fed by a cascoded
-beta-multiplier reference, sets the tail current and so f0. The DAC's
-current reaches the tails through a mirror whose reference device sits in a
-replica half-stage, and an error amplifier drives vtail so that the
-reference device sees the ring's own tail voltage, which makes the tail
-current follow the code and not the supply. The reference's degeneration is
-part poly and part n-diffusion, which sets the unit current's temperature
-law so that f0 at a fixed code holds near its 27 C value. In the test mode (test high)
-the injectors are off, and a tester trims f0 to 800 MHz through an on-chip
-two-flop Johnson prescaler and a frequency counter against a 100 MHz
-reference, which centres the locking band. The ring core with its
-injectors is drawn in Magic. A real-number model in SystemVerilog takes its
-parameters from block simulations and runs the tester's search and the lock
-band in Verilator.
+A 6-bit binary-weighted PMOS current DAC, fed by a cascoded beta-multiplier
+reference, sets the tail current and so f0. The DAC's current reaches the
+tails through a mirror whose reference device sits in a replica half-stage,
+and an error amplifier drives vtail so that the reference device sees the
+ring's own tail voltage, which makes the tail current follow the code and
+not the supply. The reference's degeneration is part poly and part
+n-diffusion, which sets the unit current's temperature law so that f0 at a
+fixed code holds near its 27 C value. In the test mode (test high) the
+injector gates are grounded through their bias resistors, and switches
+short each antiphase pair of gates and each pair of coupling-capacitor
+nodes, which reach the gates through 200 ohm, so the ring runs free with
+the input present. A tester trims f0 to 800 MHz through an on-chip two-flop
+Johnson prescaler and a frequency counter against a 100 MHz reference,
+which centres the locking band. The ring core with its injectors is drawn
+in Magic. A real-number model in SystemVerilog takes its parameters from
+block simulations and runs the tester's search and the lock band in
+Verilator.
 
 The blocks are connected as shown below.
 
 ::
 
   inp, inn ───────────────► inject_bias ◄─────────── test
-                            (input MIMs, gate resistors, test switch)
+                            (input MIMs, gate resistors, test switches)
                                   │ g0..g3
   bias_ref ──vbp──► trim_dac ──vtail──► ring_core ──► out_buffer ──► clk_out
   (beta multiplier)    ▲                (4 stages,    (stage 0, dummy     │
@@ -66,6 +69,9 @@ trim[5:0]  input     DAC code, CMOS levels, binary, a higher code is faster
 test       input     high: injection off, for the trim search
 clk_out    output    800 MHz rail-to-rail clock, one flip-flop clock pin load
 ========== ========= =========================================================
+
+In the test mode each input pin sees its two coupling capacitors (270 fF
+each) into the closed switches, in place of the gates' small load.
 
 The test logic (sky130_fd_sc_hd, top module test_logic) has the following
 ports. Every input but clk_out belongs to the ref_clk domain.

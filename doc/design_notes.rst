@@ -603,3 +603,47 @@ replica loop: vtail at 1.06 V and a tail current of 1.05 to 1.45 mA, ten
 times the real one, and in the mismatch samples the first operating
 point fell back to the transient one. The bench keeps its separate operating points, which skip
 the plain Newton attempt (section 49).
+
+51. Test mode locked to the line-rate clock
+-------------------------------------------
+
+With test high and the 300 mV input on, the trimmed ring locked to f_in/4
+at tt (`signoff sim signoff/klokvier.toml lock --corner tt` on the circuit
+of commit 6bcf20a: 800.000 MHz with the input against 800.06 MHz without
+it, over the last 100 ns of 300 ns), so the counter read 512 for any code
+near 800 MHz. The test pin only grounded the gate bias, and the 100 fF
+coupling capacitors still carried the whole input to the gates. The
+injectors at 0 V passed it through their gate-drain and wiring capacitance
+into their drains and the tails. An AC analysis of the whole divider at tt
+put the tails' 3.2 GHz response in the test mode at 6.5% of the mission
+mode's (10.6% at ss_cold). None of the benches held test high with the
+input on for long, so the lock bench now does (row test_input_free).
+
+Three attempts were recorded, each with the lock bench at one corner:
+
+1. One 20 um lvt switch across each antiphase gate pair, with 227 fF
+   coupling capacitors to hold the mission-mode gate swing. The test-mode
+   response fell to 0.61% and the ring at tt still held its phase within
+   4.1 degrees over the last 78 cycles.
+2. A 200 ohm poly resistor between each coupling capacitor and its gate, a
+   12 um switch across each pair of coupling nodes, an 8 um switch across
+   each gate pair and 270 fF capacitors. The response fell to 0.15 to
+   0.32% over the five corners with the mission-mode response 0.998 to
+   1.009 of the old one, and the ring ran free at tt, but mode_lock at
+   ss_cold rose from 29.2 to 65.2 ns. After test falls the four gates and
+   their capacitors recharge from the replica through a 1 um transmission
+   gate, and the replica node fell from 0.85 to 0.22 V.
+3. Attempt 2 with the replica doubled (MB0 twice MD, MR of 128 fingers,
+   MRD twice as wide, so that the gate bias is unchanged) and a 4 um
+   transmission gate. mode_lock at ss_cold is 33.9 ns, the half-width at
+   fs_hot 2.82% and the fitted one 3.36%, and ff_hot still locks at
+   3.30 GHz with its fitted upper edge at 3.301 GHz. This is the design.
+
+The same runs showed that the lock criterion of the lock bench cannot judge
+this case. Without the input the ring at tt ran 800.05 MHz over 200 to
+300 ns, 0.0068% from f_in/4, and its phase moved 7.6 degrees in 78 cycles,
+which the 10 degree criterion calls locked. f0 also moves by up to 0.02%
+between the search's read at 30 to 40 ns and 200 to 300 ns. The row
+therefore compares the frequency with the input against the same code
+without it over the same window, and calls the ring locked when it lies
+nearer f_in/4.

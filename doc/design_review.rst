@@ -343,3 +343,26 @@ finding with its fix and the row or run that covers it.
        lock bench (design notes, section 49).
      - Every bench prints its CPU time, and the README gives the CI time
        on 8 cores with each bench's CPU.
+
+5. Later findings
+-----------------
+
+The findings below were made on the released design, from its runs and its
+documents. The table gives each with its fix and the row or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Test mode with the input on locked the ring to f_in/4 at four corners.
+     - low
+     - Switches short each antiphase pair of gates and of coupling nodes,
+       with 200 ohm between them.
+     - lock bench, row test_input_free.

@@ -15,12 +15,14 @@ current DAC, fed by a cascoded beta-multiplier reference, sets the
 free-running frequency f0, and its current reaches the ring's tails through
 a mirror whose reference device sits in a replica half-stage, regulated by
 an error amplifier, so that the tail current follows the code and not the
-supply. In the test mode (pin test high) the injectors are off, and a tester
-trims the ring's f0 to 800 MHz, which centres the locking band.
+supply. In the test mode (pin test high) the injectors are off and their
+gates shorted in antiphase pairs, so the ring runs free with the input
+present, and a tester trims its f0 to 800 MHz, which centres the locking
+band.
 
 ```
   inp, inn ───────────────► inject_bias ◄─────────── test
-                            (input MIMs, gate resistors, test switch)
+                            (input MIMs, gate resistors, test switches)
                                   │ g0..g3
   bias_ref ──vbp──► trim_dac ──vtail──► ring_core ──► out_buffer ──► clk_out
   (beta multiplier)  (DAC, replica            (4 stages,     (stage 0, dummy   │
