@@ -142,19 +142,22 @@ is named. The rows of the specification are given in the table below.
      - From
      - Run
    * - function_tt, function
-     - Locks at 3.20 GHz after trim
+     - Locks at 3.20 GHz after the search at the corner's supply and
+       temperature
      - locks
      - locked at every corner
      - extracted core
      - sign-off, lock
    * - lock_3g10
-     - Locks at 3.10 GHz after trim
+     - Locks at 3.10 GHz after the search at the corner's supply and
+       temperature
      - locks
      - locked at every corner
      - extracted core
      - sign-off, lock
    * - lock_3g30
-     - Locks at 3.30 GHz after trim
+     - Locks at 3.30 GHz after the search at the corner's supply and
+       temperature
      - locks
      - locked at every corner
      - extracted core
@@ -469,6 +472,11 @@ at most one count. The steps are:
 4. Set test low. The injector gates return to their bias and the divider
    locks within the mode_lock figure of section 4.
 
+The lock figures of section 4 hold for a part searched at the supply and
+temperature at which it then runs. A part trimmed once at 27 C and 1.80 V
+and held at that code does not lock at 3.30 GHz at ss_hot and ss_cold, nor
+at 3.10 GHz at fs_hot.
+
 A measurement takes 8 ref_clk cycles to arm, the 256-cycle gate, and at
 least three cycles for the counter's return, about 2.67 us. start clears
 done at once, and done rises only on the return of the measurement that
@@ -622,8 +630,10 @@ figure and its recorded attempts.
   ff_hot and fs_hot, where fast NMOS injectors and tails meet the PMOS
   loads at 1.98 V and 85 C. The reach is 3.40% at ff_hot and 2.82% at
   fs_hot. Both still lock at 3.10 and 3.30 GHz, ff_hot with its fitted
-  upper edge at 3.300 GHz. These corners entered the lock with this
-  release, and the bias changes move f0, not the injection.
+  upper edge at 3.300 GHz. At fs, 1.98 V and 85 C with high passives, a
+  crossing outside the five corners, the part searched there does not lock
+  at 3.30 GHz, from the same weak injection. These corners entered the
+  lock with this release, and the bias changes move f0, not the injection.
 * supply_pushing: f0 at the trimmed code moves 3.2 to 18.5%/V at four
   corners and 110%/V at ss_cold, against 3%/V, while the tail current at a
   code holds within 0.53% over the supply range. The ring's f0 rises with
@@ -636,8 +646,10 @@ figure and its recorded attempts.
   section 25).
 * trim_once_drift: a part trimmed once at 27 C drifts -2.58% at ss_cold
   and +2.03% at fs_hot against ±2%, though it locks at 3.20 GHz at every
-  corner. fs_hot also runs free at 3.10 GHz. Before the bias change the
-  drift at ss_cold was -6.16%.
+  corner. fs_hot also runs free at 3.10 GHz. A part trimmed once at 27 C
+  and 1.80 V and held at that code does not lock at 3.30 GHz at ss_hot and
+  ss_cold, nor at 3.10 GHz at fs_hot. Before the bias change the drift at
+  ss_cold was -6.16%.
 
 Two records were not made for this release. The edge sweep (`make sweep`)
 and the model's f0 table at every corner (`make f0-table`) named the old

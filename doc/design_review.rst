@@ -366,3 +366,9 @@ it.
      - Switches short each antiphase pair of gates and of coupling nodes,
        with 200 ohm between them.
      - lock bench, row test_input_free.
+   * - 2
+     - The datasheet never said where a part must be searched, and listed
+       the crossings as not built though one misses 3.30 GHz.
+     - low
+     - The datasheet and the pending list say both.
+     - datasheet, sections 4, 5 and 9.

@@ -49,33 +49,33 @@ and the bench that printed it is named. Every row not met stands in
 signoff/pending, and the rows of the injection at ff_hot and fs_hot
 (halfwidth and the reach runs) belong to the next piece of work.
 
-| Row              | Limit             | Figure, worst corner                     | Bench      |
-|------------------|-------------------|------------------------------------------|------------|
-| function         | locks at 3.20 GHz | locked at every corner                   | lock       |
-| lock_3g10        | locks at 3.10 GHz | locked at every corner                   | lock       |
-| lock_3g30        | locks at 3.30 GHz | locked at every corner                   | lock       |
-| halfwidth        | at least 4.2%     | 2.82% (fs_hot), 3.40% (ff_hot)           | lock       |
-| trim_error       | at most 1%        | 0.48% (fs_hot)                           | lock       |
-| trim_step        | at most 2%        | 1.17% (ff_hot)                           | lock       |
-| duty             | 45 to 55%         | 50.18 to 50.88%                          | lock       |
-| power            | at most 5.5 mW    | 2.22 mW (tt)                             | lock       |
-| trim_mismatch    | 10 of 10 lock     | 10 of 10 at ss_hot, codes 43 to 47       | lock_mc    |
-| width_ratio      | 0.4 to 0.6        | 0.513 (tt)                               | adler      |
-| centre_shift     | under 1%          | 0.64% (tt)                               | adler      |
-| model_width      | within 15%        | 2.63% (tt)                               | adler      |
-| model_trim       | within 1 code     | 0 codes at every corner                  | model_trim |
-| trim_step_all    | at most 2%        | 1.88% (ss_cold)                          | model_trim |
-| trim_room        | at least 6%       | 5.37% (ss_cold, f(63) 842.9 MHz)         | lock       |
-| f(0) at ff_hot   | at most 752 MHz   | 750.9 MHz                                | lock       |
-| tail_supply      | at most 1%        | 0.53% (fs_hot)                           | dac        |
-| unit_supply      | at most 0.4%      | 0.31% (fs_hot)                           | reference  |
-| supply_pushing   | under 3%/V        | 110%/V (ss_cold), 7.5%/V (tt)            | lock       |
-| tail_loop_pm     | at least 60 deg   | 66.6 deg (ff_hot)                        | tail_loop  |
-| tail_settle      | at most 30 ns     | 22.1 ns (ss_cold)                        | tail_loop  |
-| mode_lock        | at most 70 ns     | 29.2 ns (ss_cold)                        | lock       |
-| trim_once_3g20   | locks             | locked at the four corners but tt        | trim_once  |
-| trim_once_drift  | within ±2%        | -2.58% (ss_cold), +2.03% (fs_hot)        | trim_once  |
-| f0_sigma         | at most 1.5%      | 1.17% (ss_hot)                           | lock_mc    |
+| Row             | Limit                                                                     | Figure, worst corner               | Bench      |
+|-----------------|---------------------------------------------------------------------------|------------------------------------|------------|
+| function        | locks at 3.20 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
+| lock_3g10       | locks at 3.10 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
+| lock_3g30       | locks at 3.30 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
+| halfwidth       | at least 4.2%                                                             | 2.82% (fs_hot), 3.40% (ff_hot)     | lock       |
+| trim_error      | at most 1%                                                                | 0.48% (fs_hot)                     | lock       |
+| trim_step       | at most 2%                                                                | 1.17% (ff_hot)                     | lock       |
+| duty            | 45 to 55%                                                                 | 50.18 to 50.88%                    | lock       |
+| power           | at most 5.5 mW                                                            | 2.22 mW (tt)                       | lock       |
+| trim_mismatch   | 10 of 10 lock                                                             | 10 of 10 at ss_hot, codes 43 to 47 | lock_mc    |
+| width_ratio     | 0.4 to 0.6                                                                | 0.513 (tt)                         | adler      |
+| centre_shift    | under 1%                                                                  | 0.64% (tt)                         | adler      |
+| model_width     | within 15%                                                                | 2.63% (tt)                         | adler      |
+| model_trim      | within 1 code                                                             | 0 codes at every corner            | model_trim |
+| trim_step_all   | at most 2%                                                                | 1.88% (ss_cold)                    | model_trim |
+| trim_room       | at least 6%                                                               | 5.37% (ss_cold, f(63) 842.9 MHz)   | lock       |
+| f(0) at ff_hot  | at most 752 MHz                                                           | 750.9 MHz                          | lock       |
+| tail_supply     | at most 1%                                                                | 0.53% (fs_hot)                     | dac        |
+| unit_supply     | at most 0.4%                                                              | 0.31% (fs_hot)                     | reference  |
+| supply_pushing  | under 3%/V                                                                | 110%/V (ss_cold), 7.5%/V (tt)      | lock       |
+| tail_loop_pm    | at least 60 deg                                                           | 66.6 deg (ff_hot)                  | tail_loop  |
+| tail_settle     | at most 30 ns                                                             | 22.1 ns (ss_cold)                  | tail_loop  |
+| mode_lock       | at most 70 ns                                                             | 29.2 ns (ss_cold)                  | lock       |
+| trim_once_3g20  | locks                                                                     | locked at the four corners but tt  | trim_once  |
+| trim_once_drift | within ±2%                                                                | -2.58% (ss_cold), +2.03% (fs_hot)  | trim_once  |
+| f0_sigma        | at most 1.5%                                                              | 1.17% (ss_hot)                     | lock_mc    |
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 electrical characteristics with the run behind each figure, the trim
