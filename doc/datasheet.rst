@@ -124,7 +124,7 @@ fs_hot         fs      1.98 V 85 C   low          weakest injection
 
 The figures below come from the sign-off, `signoff run` of
 signoff/klokvier.toml and signoff/ring_core.toml within .ci/run on a clean
-clone of commit 7eca7b6, the circuit and benches of this release. It ended
+clone of commit f5a44bb, the circuit and benches of this release. It ended
 SIGNOFF OPEN for klokvier, every failure on signoff/pending, and SIGNOFF
 PASS for ring_core. "Extracted core" means the whole divider with the ring core extracted from
 its layout (capacitance only) and the other four blocks as schematics with
@@ -165,7 +165,7 @@ is named. The rows of the specification are given in the table below.
    * - halfwidth
      - Reach from the part's own 4 f0 to the nearer fitted edge, 300 mV
      - at least 4.2%
-     - 2.82% (fs_hot), 3.40% (ff_hot), unmet
+     - 2.82% (fs_hot), 3.43% (ff_hot), unmet
      - extracted core
      - sign-off, lock
    * - trim_error
@@ -183,13 +183,13 @@ is named. The rows of the specification are given in the table below.
    * - duty
      - Output duty cycle, locked
      - 45 to 55%
-     - 50.18 to 50.88%
+     - 50.10 to 50.90%
      - extracted core
      - sign-off, lock
    * - power
      - Locked power, tt
      - at most 5.5 mW
-     - 2.22 mW
+     - 2.27 mW
      - extracted core
      - sign-off, lock
    * - trim_mismatch
@@ -214,13 +214,13 @@ is named. The rows of the specification are given in the table below.
    * - dac_monotonic
      - Smallest DAC code step
      - at least 0.1 LSB
-     - 0.947 LSB (ss_hot)
+     - 0.965 LSB (tt)
      - schematic
      - sign-off, dac
    * - dac_monotonic_mc
      - Smallest DAC code step, 10 samples at tt
      - at least 0.1 LSB
-     - 0.736 LSB
+     - 0.733 LSB
      - schematic
      - sign-off, dac
    * - startup
@@ -238,7 +238,7 @@ is named. The rows of the specification are given in the table below.
    * - model_width
      - Model's 300 mV lock width against the transistors', tt
      - within 15%
-     - 2.63% (359.7 against 350.5 MHz)
+     - 2.51% (359.1 against 350.3 MHz)
      - model and extracted core
      - sign-off, adler
    * - model_trim, trim_step_all
@@ -270,7 +270,7 @@ is named. The rows of the specification are given in the table below.
    * - band_3g00, band_3g40
      - Predicted band edges (stretch)
      - 3.0 and 3.4 GHz
-     - 3.090 GHz (fs_hot) and 3.300 GHz (ff_hot), missed
+     - 3.091 GHz (fs_hot) and 3.301 GHz (ff_hot), missed
      - extracted core
      - sign-off, lock
 
@@ -301,13 +301,13 @@ The project's own rows guard what the rows above rely on.
    * - f0_sigma
      - Mismatch sigma over mean of f0 at code 32, ss_hot
      - at most 1.5%
-     - 1.17%
+     - 1.14%
      - extracted core
      - sign-off, lock_mc
    * - repeat_shift
      - f0 of the trimmed code measured twice in one sample
      - at most 0.05%
-     - 6.2e-5%
+     - 5.8e-5%
      - extracted core
      - sign-off, lock_mc
    * - sat_margin
@@ -369,7 +369,14 @@ The project's own rows guard what the rows above rely on.
    * - mode_lock
      - Lock time after test falls, trimmed, 300 mV
      - at most 70 ns
-     - 29.2 ns (ss_cold)
+     - 33.9 ns (ss_cold)
+     - extracted core
+     - sign-off, lock
+   * - test_input_free
+     - Locked to f_in/4 in the test mode with the 300 mV input on, trimmed
+       code, over the last 100 ns of 300 ns
+     - not locked
+     - free at every corner (lock fraction at most 0.18, tt)
      - extracted core
      - sign-off, lock
    * - swing
@@ -390,24 +397,47 @@ lowest tail-node voltage in V and the smallest saturation margin in mV.
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
 Corner  Code f0    f(0)  f(63)  Half-width Fitted Centre Pushing  Tail   Margin Search
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
-tt      24   800.2 608.8 1073.8 4.45%      5.56%  791.8  7.5%/V   0.581  196    860
-ss_hot  46   800.5 508.4 890.5  4.49%      5.59%  792.1  18.5%/V  0.342  165    812
-ss_cold 52   800.3 470.6 842.9  5.88%      7.22%  790.3  110%/V   0.178  146    817
-ff_hot  5    798.0 750.9 1265.9 3.40%      4.42%  790.2  3.2%/V   0.989  138    1031
-fs_hot  9    803.8 726.5 1203.0 2.82%      3.38%  799.4  4.6%/V   0.897  148    986
+tt      24   800.2 608.8 1073.8 4.46%      5.55%  791.9  7.6%/V   0.581  196    860
+ss_hot  46   800.5 508.4 890.5  4.48%      5.55%  792.3  18.5%/V  0.342  165    812
+ss_cold 52   800.3 470.6 842.9  5.84%      7.16%  790.4  110%/V   0.178  146    817
+ff_hot  5    798.0 750.9 1265.9 3.43%      4.44%  790.2  3.2%/V   0.989  138    1031
+fs_hot  9    803.8 726.5 1203.0 2.82%      3.36%  799.6  4.6%/V   0.897  148    986
 ======= ==== ===== ===== ====== ========== ====== ====== ======== ====== ====== =======
 
-The test-mode f0 lies 0.55 to 1.27% above the fitted mission-mode centre.
+The test-mode f0 lies 0.52 to 1.25% above the fitted mission-mode centre.
 The ring current moves by under 0.2% from 0 to 300 mV, so the injectors put
 no DC into the ring. At ss_cold f0 rises 5.5% from 1.62 to 1.67 V while the
 tail current rises 0.4%, because the tail node falls to 0.18 V in each
 switching event there (design notes, section 44).
 
+In the test mode the trimmed ring runs free with the 300 mV input on. The
+table below gives its frequency over the last 100 ns of a 300 ns run
+without and with the input, the pull, and the lock fraction (the pull over
+the distance from the free frequency to f_in/4, which is 1 when locked).
+Frequencies are in MHz.
+
+======= ==== ============= ========== ======== =============
+Corner  Code Without input With input Pull     Lock fraction
+======= ==== ============= ========== ======== =============
+tt      24   800.055       800.045    -0.0013% 0.18
+ss_hot  46   800.505       800.432    -0.0091% 0.14
+ss_cold 52   800.449       800.580    +0.0164% -0.29
+ff_hot  5    797.864       797.875    +0.0014% 0.01
+fs_hot  9    803.726       803.725    -0.0002% 0.00
+======= ==== ============= ========== ======== =============
+
+Over 100 ns the pull follows the phase of a slow beat, so its sign varies.
+The tails' response to the input in the test mode is 0.15 to 0.32% of the
+mission mode's (AC analysis, design notes, section 51), so by estimate a
+part whose own f0 lies within about 0.02% of 800 MHz can still lock to the
+input in the test mode, which moves its count by at most a tenth of one
+count.
+
 A part trimmed once at 27 C at its own supply and then run at the corner's
 temperature gives the figures below (trim_once bench, same run).
 
 ======= ==== =========== =========== ====== ======== ======== ========
-Corner  Code f0 at 27 C f0 at temp. Drift  3.10 GHz 3.20 GHz 3.30 GHz
+Corner  Code f0 at 27 C  f0 at temp. Drift  3.10 GHz 3.20 GHz 3.30 GHz
 ======= ==== =========== =========== ====== ======== ======== ========
 ss_hot  47   798.4       806.1       +0.96% locked   locked   locked
 ss_cold 47   798.4       777.8       -2.58% locked   locked   locked
@@ -424,17 +454,17 @@ supply than at fast PMOS (design notes, section 31).
 
 The CPU time of each bench in the same sign-off run, with the benches
 sharing the eight cores of the CI machine, is given below. The whole of
-.ci/run took 29.3 minutes and 196 CPU minutes.
+.ci/run took 42.9 minutes and 278 CPU minutes.
 
 =========== ============== ===============================================================
 Bench       CPU time       Runs, at each corner or sample
 =========== ============== ===============================================================
-lock        530 to 622 s   search, both ends, pushing run, zero amplitude, 150 mV,
-                           mode switch, 5 locked
+lock        1094 to 1226 s search, both ends, pushing run, zero amplitude, 150 mV,
+                           mode switch, 5 locked, 2 test-mode runs of 300 ns
 lock_mc     not printed    search, repeat and locked run in one deck, 10 samples at ss_hot
-adler       803 s          search, zero amplitude, 6 probes, 4 outer points, model (tt)
-model_trim  177 to 321 s   search, DAC sweep, 5 ring runs, model search
-trim_once   265 to 287 s   search at 27 C, 1 test-mode and 3 locked runs at the corner's
+adler       998 s          search, zero amplitude, 6 probes, 4 outer points, model (tt)
+model_trim  192 to 422 s   search, DAC sweep, 5 ring runs, model search
+trim_once   278 to 317 s   search at 27 C, 1 test-mode and 3 locked runs at the corner's
                            temperature (not run at tt)
 dac         not printed    64 codes and 5 supplies, 5 corners and 10 samples at tt
 =========== ============== ===============================================================
@@ -444,8 +474,8 @@ time steps, lock_mc took 215 CPU s a sample at ss_cold (`make
 mc-ss-cold`) and the DAC bench 93 CPU s at ss_cold (`signoff sim`).
 
 The model runs the 120 ns locked run of the adler bench (the centre probe
-at 4 f0, at 300 mV and code 24) in 124 us of CPU, against 65.0 s for
-ngspice on the extracted core in the same run, a speed ratio of 5.2e5.
+at 4 f0, at 300 mV and code 24) in 193 us of CPU, against 88.7 s for
+ngspice on the extracted core in the same run, a speed ratio of 4.6e5.
 
 5. Trim procedure
 -----------------
@@ -614,7 +644,7 @@ its run.
 
    The last 5 ns of the locked run at 3.20 GHz and 300 mV at tt: the input,
    the ring's stage-0 differential and clk_out (`make main`, build/main,
-   on commit 7eca7b6).
+   on commit f5a44bb).
 
 .. figure:: plots/ring_core_layout.png
 
@@ -628,9 +658,9 @@ figure and its recorded attempts.
 
 * halfwidth, reach_low and reach_high: the injection is too weak at
   ff_hot and fs_hot, where fast NMOS injectors and tails meet the PMOS
-  loads at 1.98 V and 85 C. The reach is 3.40% at ff_hot and 2.82% at
+  loads at 1.98 V and 85 C. The reach is 3.43% at ff_hot and 2.82% at
   fs_hot. Both still lock at 3.10 and 3.30 GHz, ff_hot with its fitted
-  upper edge at 3.300 GHz. At fs, 1.98 V and 85 C with high passives, a
+  upper edge at 3.301 GHz. At fs, 1.98 V and 85 C with high passives, a
   crossing outside the five corners, the part searched there does not lock
   at 3.30 GHz, from the same weak injection. These corners entered the
   lock with this release, and the bias changes move f0, not the injection.
@@ -658,8 +688,9 @@ records at the two ends of the trim range, runs/lock_mc_ss_cold.csv (`make
 mc-ss-cold`) and runs/lock_mc_ff_hot.csv (`make mc-ff-hot`), locked every
 one of their ten samples, at codes 48 to 56 at ss_cold and 3 to 6 at
 ff_hot, so no sample rails at either end. Sigma over mean of f0 at code 32
-is 2.05% at ss_cold and 0.95% at ff_hot there, against 1.17% at ss_hot,
-where f0_sigma is judged. Both records were made on commit 7eca7b6.
+is 2.05% at ss_cold and 0.95% at ff_hot there, against 1.14% at ss_hot in
+the sign-off run, where f0_sigma is judged. Both records were made on
+commit 7eca7b6, before the test switches of inject_bias.
 
 The following are not covered. Jitter and phase noise are not
 characterised. Within a stage of the drawn core the two tap columns are
@@ -667,6 +698,6 @@ characterised. Within a stage of the drawn core the two tap columns are
 `make layout` prints; every stage is the same cell, so the four stages
 carry the same lengths. The model holds no supply or temperature of its
 own (its parameter file is one corner), does not model a stopped ring, and
-centres its band on the test-mode f0 of the code, 0.55 to 1.27% above the
+centres its band on the test-mode f0 of the code, 0.52 to 1.25% above the
 transistors' mission-mode centre, so it is compared with the transistors
 on the width of the band and on the search, not on the centre.

@@ -637,7 +637,8 @@ Three attempts were recorded, each with the lock bench at one corner:
    MRD twice as wide, so that the gate bias is unchanged) and a 4 um
    transmission gate. mode_lock at ss_cold is 33.9 ns, the half-width at
    fs_hot 2.82% and the fitted one 3.36%, and ff_hot still locks at
-   3.30 GHz with its fitted upper edge at 3.301 GHz. This is the design.
+   3.30 GHz with its fitted upper edge at 3.301 GHz. The AC response is
+   that of attempt 2. This is the design.
 
 The same runs showed that the lock criterion of the lock bench cannot judge
 this case. Without the input the ring at tt ran 800.05 MHz over 200 to
@@ -647,3 +648,13 @@ between the search's read at 30 to 40 ns and 200 to 300 ns. The row
 therefore compares the frequency with the input against the same code
 without it over the same window, and calls the ring locked when it lies
 nearer f_in/4.
+
+In the sign-off run on commit f5a44bb the DAC bench's operating point at
+code 63 of mismatch sample 4 at tt fell back to ngspice's transient
+operating point, which the same deck with the old inject_bias did not. Its
+tail current, 201.58 uA, continues the 1.77 uA steps of the codes below, so
+the sample's figures stand. That run took 42.9 minutes, against 29.3
+minutes for the previous sign-off. The two test-mode runs add about 230 CPU
+s to the lock bench at each corner when run alone, and the planted faults,
+whose benches gained no runs, took 516 s against 346 s, so part of the rise
+is the machine's.

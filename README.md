@@ -44,7 +44,7 @@ The main results are given in the table below, at the lock's five corners:
 tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss,
 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 85 C, low passives) and
 fs_hot (fast NMOS, slow PMOS, 1.98 V, 85 C, low passives). Every figure
-comes from the sign-off within .ci/run on a clean clone of commit 7eca7b6,
+comes from the sign-off within .ci/run on a clean clone of commit f5a44bb,
 and the bench that printed it is named. Every row not met stands in
 signoff/pending, and the rows of the injection at ff_hot and fs_hot
 (halfwidth and the reach runs) belong to the next piece of work.
@@ -54,28 +54,29 @@ signoff/pending, and the rows of the injection at ff_hot and fs_hot
 | function        | locks at 3.20 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
 | lock_3g10       | locks at 3.10 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
 | lock_3g30       | locks at 3.30 GHz after the search at the corner's supply and temperature | locked at every corner             | lock       |
-| halfwidth       | at least 4.2%                                                             | 2.82% (fs_hot), 3.40% (ff_hot)     | lock       |
+| halfwidth       | at least 4.2%                                                             | 2.82% (fs_hot), 3.43% (ff_hot)     | lock       |
 | trim_error      | at most 1%                                                                | 0.48% (fs_hot)                     | lock       |
 | trim_step       | at most 2%                                                                | 1.17% (ff_hot)                     | lock       |
-| duty            | 45 to 55%                                                                 | 50.18 to 50.88%                    | lock       |
-| power           | at most 5.5 mW                                                            | 2.22 mW (tt)                       | lock       |
+| duty            | 45 to 55%                                                                 | 50.10 to 50.90%                    | lock       |
+| power           | at most 5.5 mW                                                            | 2.27 mW (tt)                       | lock       |
 | trim_mismatch   | 10 of 10 lock                                                             | 10 of 10 at ss_hot, codes 43 to 47 | lock_mc    |
 | width_ratio     | 0.4 to 0.6                                                                | 0.513 (tt)                         | adler      |
 | centre_shift    | under 1%                                                                  | 0.64% (tt)                         | adler      |
-| model_width     | within 15%                                                                | 2.63% (tt)                         | adler      |
+| model_width     | within 15%                                                                | 2.51% (tt)                         | adler      |
 | model_trim      | within 1 code                                                             | 0 codes at every corner            | model_trim |
 | trim_step_all   | at most 2%                                                                | 1.88% (ss_cold)                    | model_trim |
 | trim_room       | at least 6%                                                               | 5.37% (ss_cold, f(63) 842.9 MHz)   | lock       |
 | f(0) at ff_hot  | at most 752 MHz                                                           | 750.9 MHz                          | lock       |
 | tail_supply     | at most 1%                                                                | 0.53% (fs_hot)                     | dac        |
 | unit_supply     | at most 0.4%                                                              | 0.31% (fs_hot)                     | reference  |
-| supply_pushing  | under 3%/V                                                                | 110%/V (ss_cold), 7.5%/V (tt)      | lock       |
+| supply_pushing  | under 3%/V                                                                | 110%/V (ss_cold), 7.6%/V (tt)      | lock       |
 | tail_loop_pm    | at least 60 deg                                                           | 66.6 deg (ff_hot)                  | tail_loop  |
 | tail_settle     | at most 30 ns                                                             | 22.1 ns (ss_cold)                  | tail_loop  |
-| mode_lock       | at most 70 ns                                                             | 29.2 ns (ss_cold)                  | lock       |
+| mode_lock       | at most 70 ns                                                             | 33.9 ns (ss_cold)                  | lock       |
+| test_input_free | not locked to f_in/4 in the test mode, 300 mV on                          | free at every corner               | lock       |
 | trim_once_3g20  | locks                                                                     | locked at the four corners but tt  | trim_once  |
 | trim_once_drift | within ±2%                                                                | -2.58% (ss_cold), +2.03% (fs_hot)  | trim_once  |
-| f0_sigma        | at most 1.5%                                                              | 1.17% (ss_hot)                     | lock_mc    |
+| f0_sigma        | at most 1.5%                                                              | 1.14% (ss_hot)                     | lock_mc    |
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 electrical characteristics with the run behind each figure, the trim
@@ -129,22 +130,24 @@ The project uses these packages:
 | SKY130 (sky130A) under $PDK_ROOT      | the machine           | device models, kit cells    |
 | signoff                               | the machine           | sign-off                    |
 
-CI runs `make test` through .ci/run. On a clean clone of commit 7eca7b6,
-with an empty HOME, .ci/run took 29.3 minutes on 8 cores (196 CPU
+CI runs `make test` through .ci/run. On a clean clone of commit f5a44bb,
+with an empty HOME, .ci/run took 42.9 minutes on 8 cores (278 CPU
 minutes) and ended SIGNOFF OPEN for klokvier and SIGNOFF PASS for
-ring_core. The specification's benches took 22.5 minutes of it and the
-three planted faults 5.1 minutes. A second run on a clean clone of commit
-b2affca, which changes only documents, records and the pending list's
-wording, took 30.7 minutes with the same verdicts, so the run sits at the
-30 minutes aimed at, with no room to spare. The CPU time that each bench
-prints in the first run is given below; the two plain decks print none.
+ring_core. The specification's benches took 31.7 minutes of it and the
+three planted faults 8.6 minutes. That is over the 30 minutes aimed at:
+the lock bench's two 300 ns test-mode runs add about 230 CPU s at each
+corner, and the faults, whose benches gained no runs, took 8.6 minutes
+against 5.1 and 5.8 in the two previous sign-off runs, so the machine also
+ran slower. The
+CPU time that each bench prints is given below; the two plain decks print
+none.
 
 | Bench       | CPU time at each corner | Corners                          |
 |-------------|-------------------------|----------------------------------|
-| lock        | 530 to 622 s            | all five                         |
-| adler       | 803 s                   | tt                               |
-| model_trim  | 177 to 321 s            | all five                         |
-| trim_once   | 265 to 287 s            | ss_hot, ss_cold, ff_hot, fs_hot  |
+| lock        | 1094 to 1226 s          | all five                         |
+| adler       | 998 s                   | tt                               |
+| model_trim  | 192 to 422 s            | all five                         |
+| trim_once   | 278 to 317 s            | ss_hot, ss_cold, ff_hot, fs_hot  |
 | lock_mc     | not printed (deck)      | ten samples at ss_hot            |
 | dac         | not printed (deck)      | all five, ten samples at tt      |
 
